@@ -40,7 +40,7 @@ xload3 out3 ready vddb 0 sg13g2_buf_1
 
 * Run at a relative tolerance of 5e-3: 20 clocks at tt took 168 s against 258 s at 1e-3.
 .option reltol=5e-3
-.tran 1n 67.3u
+.tran 1n 75.3u
 .control
 save v(code0) v(code1) v(code2) v(ready) v(lev) v(vdd) i(vdd) v(refp0) i(vrefp0) v(refn0) i(vrefn0) v(cm0) i(vcm0)
 run

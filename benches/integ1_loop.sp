@@ -31,9 +31,11 @@ rip INP CM 1k
 rin INN CM 1k
 egsp GSP 0 P1 0 1.5
 egsn GSN 0 P1 0 1.5
-* DC paths only: virtual grounds and the CMFB node hold no charge in an operating point
-rdcp VGP VCMI 1g
-rdcn VGN VCMI 1g
+* DC paths only: virtual grounds and the CMFB node hold no charge in an operating point.
+* 10 Mohm keeps junction leakage at 85 C to millivolts (1 Gohm let it float the virtual grounds
+* by volts, and the operating point failed); its pole near 23 kHz is far below crossover.
+rdcp VGP VCMI 10meg
+rdcn VGN VCMI 10meg
 bfix cmfix 0 v = v(IB1) + 10*((v(OP)+v(ON))/2 - v(VCMI))
 lfix cmfix CMG 1e9
 .ends rig

@@ -137,10 +137,10 @@ C {sg13g2_stdcells/sg13g2_inv_1.sym} 700 300 0 0 {name=xddb VDD=VDD VSS=VSS pref
 C {lab_pin.sym} 660 300 0 0 {name=l87 sig_type=std_logic lab=d_r}
 C {lab_pin.sym} 740 300 0 1 {name=l88 sig_type=std_logic lab=early2_slow}
 C {sg13g2_stdcells/sg13g2_nand2_1.sym} 900 300 0 0 {name=xdac VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 840 280 0 0 {name=l89 sig_type=std_logic lab=early2}
+C {lab_pin.sym} 840 280 0 0 {name=l89 sig_type=std_logic lab=P2}
 C {lab_pin.sym} 840 320 0 0 {name=l90 sig_type=std_logic lab=early2_slow}
 C {lab_pin.sym} 960 300 0 1 {name=l91 sig_type=std_logic lab=dac_b}
-T {falls with phase 2} 860 345 0 0 0.2 0.2 {}
+T {falls after P2, so the top plates open first} 860 345 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_4.sym} 1700 300 0 0 {name=xbp2d VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 1660 300 0 0 {name=l92 sig_type=std_logic lab=dac_b}
 C {lab_pin.sym} 1740 300 0 1 {name=l93 sig_type=std_logic lab=P2D}

@@ -180,3 +180,16 @@ C {lab_pin.sym} 1580 600 0 0 {name=l903 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 1620 630 0 1 {name=l904 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620 600 0 1 {name=l905 sig_type=std_logic lab=VSS}
 T {power-down clears the latch, so its state is never metastable} 1640 635 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1800 600 0 0 {name=CWQI model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1800 570 0 0 {name=lwqia lab=QI}
+C {lab_pin.sym} 1800 630 0 0 {name=lwqib lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2000 600 0 0 {name=CWQBI model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2000 570 0 0 {name=lwqbia lab=QBI}
+C {lab_pin.sym} 2000 630 0 0 {name=lwqbib lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2200 600 0 0 {name=CWQ model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2200 570 0 0 {name=lwqa lab=Q}
+C {lab_pin.sym} 2200 630 0 0 {name=lwqb lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2400 600 0 0 {name=CWQB model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2400 570 0 0 {name=lwqba lab=QB}
+C {lab_pin.sym} 2400 630 0 0 {name=lwqbb lab=VSS}
+T {latch and output stubs, so that no node of the regenerative loop is left at junction capacitance alone} 1800 645 0 0 0.2 0.2 {}

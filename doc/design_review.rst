@@ -88,3 +88,82 @@ bench or run that covers it, and says so where that bench is not built yet.
      - The sine is in bin 3 of 512 clocks (23.4 kHz), so the second and third harmonics fall in band.
        The SNDR code sums every in-band bin but the signal.
      - dsm_sine (outside CI, not run yet). The SNDR tests include a third harmonic in band.
+
+Review of the first cut
+-----------------------
+
+The landed first cut was run whole and read again as netlists and waveforms. Each finding below has
+a row, whether it is mended yet or not.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - 12 of 13 whole-modulator runs stop with "timestep too small" at a clock edge.
+     - blocks every whole-modulator row
+     - Not mended. The logic's inputs now pass through kit buffers (its first gates) and the
+       comparator outputs carry their route load, but runs still stop at falling and rising
+       clock edges. The cause is not found yet. See the design failures.
+     - dsm_tran at every corner, level and sample. The runs that stop are listed in the pending
+       list.
+   * - C2
+     - The AC benches reach their operating point only by the transient fallback, and integ1_loop
+       finds none at 85 C.
+     - blocks integ1 rows at ff_hot
+     - Partly mended. The first integrator's loop deck ties its virtual grounds through 10 Mohm
+       instead of 1 Gohm, so leakage at 85 C moves them by millivolts, and its operating point now
+       converges directly at ff_hot. At tt and ss_cold it still converges through the fallback,
+       and the OTA's first-stage load is not changed yet.
+     - integ1_loop at every corner prints its figures. No-fallback at every corner is not shown
+       yet.
+   * - C3
+     - Power-down current of 3.82 uA at ss, 1.08 V, 85 C.
+     - blocks pd_current
+     - Not mended yet.
+     - dsm_pd at every corner.
+   * - C4
+     - Comparator offset sigma of 11 mV and 20 % threshold drift over corners.
+     - costs margin on the model's SNDR
+     - Not mended yet.
+     - The quantizer bench with mismatch samples and a row of the project's own, not built yet.
+   * - C5
+     - OTA1 slew of 9.3 V/us at ss_cold against 10 V/us.
+     - may cost settling
+     - Not mended yet.
+     - An integrator transient at ss_cold with the largest step, not built yet.
+   * - C6
+     - The loop is released 24 clocks after BIAS_OK, and READY rose at clock 80.
+     - costs margin on startup
+     - Not mended yet.
+     - startup at every corner, and the 100 us ramp once, not run yet.
+   * - C7
+     - clk_gen, ctrl_clk and quant are run by no row or target.
+     - minor
+     - Not mended yet.
+     - Make targets, not built yet.
+   * - C8
+     - The DAC switches opened with early phase 2, before the top-plate switches on P2, so their
+       charge landed in Ci in proportion to the code (about 2.7 % DAC gain error at tt).
+     - blocks mean_error_mismatch, risks model_agree
+     - P2D is now the AND of P2 and the slow delayed phase, so it falls one gate after P2 and the
+       bottom plates open last. Its rising edge is unchanged.
+     - The short drift bench at codes 0 and 7 is not built yet.
+   * - C9
+     - The settled window of the start-up figure contained the early window, so a true 2.38 % FS
+       error printed as 2.00 %.
+     - a bar that can pass a 2.38 % FS error
+     - The early window is clocks 64 to 95 and the settled one clocks 96 to 295, so dsm_tran runs
+       296 clocks. The mean error uses the settled window too.
+     - The measurement tests expect the whole 4 % FS of a planted early error and fail on
+       overlapping windows.
+   * - C10
+     - About 4.5 s of CPU a clock at tt.
+     - costs the CI aim
+     - Not mended yet.
+     - The README benchmark.

@@ -55,16 +55,29 @@ Logic and clocks
   a clock alone and broke the whole modulator's transient at clock edges. Each delay is now one rhigh
   and MIM capacitor between two inverters, so the delays track the kit's RC corners.
 - The RC non-overlap first gave 4.4 ns at ff_hot. The resistors were lengthened to give 5.4 ns.
+- The DAC and centring switches opened with early phase 2, 1.5 to 2 ns before the top-plate switches
+  on P2, so their channel charge landed in Ci in proportion to the code (a DAC gain error near 2.7 %
+  at tt). P2D now falls one gate after P2, so the top plates open first and the bottom plates last.
 
 Benches
 -------
+
+- The start-up figure took its settled value over clocks 64 to 263, which contains the early window
+  of clocks 64 to 95, so it printed 0.84 of the true error and its test expected that. The settled
+  window is now clocks 96 to 295, the run is 296 clocks long, and the test expects the true value.
 
 - The first noise deck named its CMFB net CM, the name of the bench's 0.6 V reference, so the CMFB
   was tied to 0.6 V and both OTA outputs sat at VDD. The net is now CMF, and the estimate went from
   38 to 51 uV at ff_hot (noise bench, schematic).
 - The first integrator's loop deck lost its operating point once the comparators were held in
-  power-down, so the comparators are replaced by their 35 fF gate load. The deck still finds no
-  operating point at ff_hot. This is still open.
+  power-down, so the comparators are replaced by their 35 fF gate load.
+- The same deck then found no operating point at ff_hot, because its virtual grounds were held to
+  VCMI through 1 Gohm, and junction leakage at 85 C (nanoamperes) moved them by volts. They are held
+  through 10 Mohm now, which moves them by millivolts and puts a pole near 23 kHz, far below
+  crossover. The operating point converges directly at ff_hot (integ1_loop, signoff sim, schematic).
+  At tt and ss_cold it still needs ngspice's transient fallback. The second integrator's deck kept
+  1 Gohm, because 10 Mohm on its 170 fF units cut its low-frequency loop gain so far that no
+  crossover was found at ss_cold.
 - The whole modulator's operating point failed at ss_cold. The supply, references and inputs now ramp
   from 0 V in 200 ns with PD high, so the operating point is the unpowered circuit, and PD falls at
   1 us.
@@ -78,7 +91,16 @@ Benches
   buffers, and when the logic is replaced by tie cells, so the stop comes from the comparator outputs
   at the d_cosim input bridges. With a kit buffer ahead of each input bridge the same run went 76
   clocks with no stop and a mean code of 3.5 over its last 30 clocks (a run outside CI, schematic).
-  That buffer is not in the design yet. This is still open.
+  The logic's inputs now pass through kit buffers, which stand for its first gates, and each
+  comparator output carries 5 fF of route and 2 fF of stub, with 1 fF on its latch nodes. That did
+  not cure the stops. In full-length 296-clock runs of this design (signoff sim, one run each,
+  schematic), tt at levels 0 and -0.5 and ss_cold at level 0.5 stopped, tt at level 0 at 7.001 us,
+  about 1 ns into a falling edge of CLK, where only the clock chain was switching and every node rang
+  step to step by a few tenths of a millivolt. Scratch copies of the same deck with other settings
+  stopped too, each at its own time: trapezoidal damping xmu=0.4 (tt at levels 0 and 0.5 of 6 runs),
+  method=gear (tt, level 0, at 7.129 us, trouble with node vrefp), vntol=1e-4 (tt, level 0, at
+  37.25 us, the other three of four still running when they were stopped) and vntol=1e-4 with XSPICE
+  input limiting lifted (3 of 4 runs, two of them at the falling edge at 24.0 us). This is still open.
 - Power-down current is 3.82 uA at ss, 1.08 V, 85 C against 1.56 uA at tt. The block that leaks is not
   found yet. This is still open.
 

@@ -3,6 +3,8 @@
 import numpy as np
 
 LEVELS = 8
+VALID_START = 64
+SETTLED_START = 96
 
 
 def code_level(codes):
@@ -42,13 +44,18 @@ def window_mean(values, start, count):
     return float(values[start:start + count].mean())
 
 
-def mean_error_pct(levels, ideal, start=64, count=200):
+def mean_error_pct(levels, ideal, start=SETTLED_START, count=200):
     """Mean over count clocks against the ideal level, in % of full scale."""
     return abs(window_mean(levels, start, count) - ideal) * 100.0
 
 
-def startup_error_pct(levels, start=64, count=32, settled_start=64, settled_count=200):
-    """Mean of the first valid window against the settled mean, in % of full scale."""
+def startup_error_pct(levels, start=VALID_START, count=32, settled_start=SETTLED_START, settled_count=200):
+    """Mean of the first valid window against the settled mean, in % of full scale.
+
+    The settled window starts where the early one ends, so the early error is not diluted.
+    """
+    if settled_start < start + count:
+        raise ValueError("the settled window overlaps the early one")
     early = window_mean(levels, start, count)
     settled = window_mean(levels, settled_start, settled_count)
     return abs(early - settled) * 100.0

@@ -2,8 +2,22 @@
 
 .subckt dsm_ctrl VDD VSS CLKG PD BIAS_OK T0 T1 T2 T3 T4 T5 T6 D0 D1 D2 D3 D4 D5 D6 D7 CODE0 CODE1 CODE2 READY RSTI
 
+* Buffer the inputs as the logic's first gates
+* The bridges then see a kit gate's output, never a comparator's latch node, whose only other
+* load would be junction capacitance.
+xgclk gate_clk CLKG VDD VSS sg13g2_buf_1
+xgpd gate_pd PD VDD VSS sg13g2_buf_1
+xgok gate_bias_ok BIAS_OK VDD VSS sg13g2_buf_1
+xgt0 gate_t0 T0 VDD VSS sg13g2_buf_1
+xgt1 gate_t1 T1 VDD VSS sg13g2_buf_1
+xgt2 gate_t2 T2 VDD VSS sg13g2_buf_1
+xgt3 gate_t3 T3 VDD VSS sg13g2_buf_1
+xgt4 gate_t4 T4 VDD VSS sg13g2_buf_1
+xgt5 gate_t5 T5 VDD VSS sg13g2_buf_1
+xgt6 gate_t6 T6 VDD VSS sg13g2_buf_1
+
 * Sense the inputs
-ain [CLKG PD BIAS_OK T6 T5 T4 T3 T2 T1 T0]
+ain [gate_clk gate_pd gate_bias_ok gate_t6 gate_t5 gate_t4 gate_t3 gate_t2 gate_t1 gate_t0]
 + [in_clk in_pd in_bias_ok in_t6 in_t5 in_t4 in_t3 in_t2 in_t1 in_t0] dsm_ctrl_in
 .model dsm_ctrl_in adc_bridge in_low=0.55 in_high=0.55 rise_delay=1p fall_delay=1p
 

@@ -14,4 +14,13 @@ xcomp4 VDD VSS LATCH SUMP SUMN TAP5 TAP3 T4 TB4 PD comparator
 xcomp5 VDD VSS LATCH SUMP SUMN TAP6 TAP2 T5 TB5 PD comparator
 xcomp6 VDD VSS LATCH SUMP SUMN TAP7 TAP1 T6 TB6 PD comparator
 
+* route from each comparator to the logic, about 30 um of metal
+xroute0 T0 VSS cparasitic C=5f
+xroute1 T1 VSS cparasitic C=5f
+xroute2 T2 VSS cparasitic C=5f
+xroute3 T3 VSS cparasitic C=5f
+xroute4 T4 VSS cparasitic C=5f
+xroute5 T5 VSS cparasitic C=5f
+xroute6 T6 VSS cparasitic C=5f
+
 .ends quantizer

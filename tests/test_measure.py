@@ -44,7 +44,7 @@ def test_sampling_beyond_record_fails():
 
 def test_mean_error_known_answer():
     # codes 4 and 5 alternate: mean level 2/7 = 0.2857
-    levels = measure.code_level(np.tile([4, 5], 150))
+    levels = measure.code_level(np.tile([4, 5], 148))
     assert measure.mean_error_pct(levels, 2 / 7) == pytest.approx(0.0, abs=1e-9)
     assert measure.mean_error_pct(levels, 0.25) == pytest.approx(3.571, abs=1e-3)
     assert measure.mean_error_pct(levels, 0.5) == pytest.approx(21.43, abs=1e-2)
@@ -52,18 +52,36 @@ def test_mean_error_known_answer():
 
 def test_mean_error_window_must_fit():
     with pytest.raises(ValueError):
-        measure.mean_error_pct(np.zeros(263), 0.0)
+        measure.mean_error_pct(np.zeros(295), 0.0)
+
+
+def test_mean_error_skips_the_early_window():
+    # an error in clocks 64 to 95 belongs to start-up, not to the mean
+    levels = np.zeros(296)
+    levels[64:96] = 0.5
+    assert measure.mean_error_pct(levels, 0.0) == pytest.approx(0.0)
+    levels[96:] = 0.01
+    assert measure.mean_error_pct(levels, 0.0) == pytest.approx(1.0)
+
+
+def test_overlapping_windows_fail():
+    with pytest.raises(ValueError):
+        measure.startup_error_pct(np.zeros(296), settled_start=64)
 
 
 def test_startup_error_sees_early_offset_either_sign():
-    settled = np.full(300, 0.1)
+    settled = np.full(296, 0.1)
     high = settled.copy()
     high[64:96] = 0.14
     low = settled.copy()
     low[64:96] = 0.06
-    # the settled window overlaps the early one: 0.04 - 0.04 * 32 / 200
-    assert measure.startup_error_pct(high) == pytest.approx(3.36)
-    assert measure.startup_error_pct(low) == pytest.approx(3.36)
+    # the settled window follows the early one, so the whole 4 % FS is seen
+    assert measure.startup_error_pct(high) == pytest.approx(4.0)
+    assert measure.startup_error_pct(low) == pytest.approx(4.0)
+    # a drift after clock 96 moves the settled value
+    drift = settled.copy()
+    drift[96:] = 0.12
+    assert measure.startup_error_pct(drift) == pytest.approx(2.0)
     # an error before clock 64 does not count
     late = settled.copy()
     late[:64] = 1.0

@@ -50,9 +50,9 @@ are not met, and the reason, are listed in `signoff/pending`.
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
 | OTA1 DC gain (dB) | 58.3 | 59.2 | 57.8 | ota1_dc |
-| First integrator closed-loop bandwidth (MHz) | 21.7 | 13.3 | no operating point | integ1_loop |
-| First integrator phase margin, integrating / hold (deg) | 76.2 / 73.3 | 81.6 / 80.6 | no operating point | integ1_loop |
-| First integrator common-mode phase margin (deg) | 118.6 | 113.8 | no operating point | integ1_loop |
+| First integrator closed-loop bandwidth (MHz) | 21.8 | 13.5 | 39.3 | integ1_loop |
+| First integrator phase margin, integrating / hold (deg) | 76.2 / 73.9 | 81.2 / 80.7 | 68.0 / 62.4 | integ1_loop |
+| First integrator common-mode phase margin (deg) | 118.7 | 114.0 | 120.9 | integ1_loop |
 | Second integrator phase margin, integrating / hold (deg) | 77.3 / 74.1 | 81.4 / 80.4 | 70.2 / 64.1 | integ2_loop |
 | Second integrator common-mode phase margin (deg) | 116.5 | 115.3 | 119.0 | integ2_loop |
 | Bias settling after a 1 us supply ramp (us) | 1.39 | 1.94 | 0.39 | bias_start |
@@ -61,11 +61,9 @@ are not met, and the reason, are listed in `signoff/pending`.
 
 The whole modulator converts on transistors: at tt, level 0, its codes alternate between 3 and 4 once
 the sequencer releases the loop, and at ff_hot, level 0.5, they sit at 4 and 5 in the first clocks
-(20-clock runs of earlier versions of dsm_tran outside CI, schematic). In `signoff run`, 12 of its 13
-264-clock runs stop with "timestep too small" at a clock edge, so mean error, start-up error and
-power are not judged yet. The one that finished (ff_hot, level -0.5) gave a start-up error of
-0.21 % FS and a mean error of 2.00 % FS. The first 20 clocks at tt drew 151 uW on average, start-up
-included (a run outside CI with a 1e11 ohm shunt on every node, schematic).
+(20-clock runs of earlier versions of dsm_tran outside CI, schematic). Its 296-clock runs still stop
+with "timestep too small" at clock edges at every corner, so mean error, start-up error and power
+are not judged yet. The runs and settings tried so far are listed in the design failures.
 
 ## Using it
 
@@ -83,12 +81,13 @@ Run the tests (measurement code and the logic testbench):
     make test
 
 `make all` netlists the leaf cells and builds the logic for d_cosim and for the power-down bench.
-`bash .ci/run` builds, runs the tests and then `signoff run signoff/dsm.toml` whole.
+`bash .ci/run` builds, runs the tests and then `signoff run` whole on every configuration in
+`signoff/` but the locked limits.
 
 ## Simulation time
 
 The whole modulator was timed on one thread of this machine at a relative tolerance of 5e-3. A
 20-clock run at level 0 took 168 CPU seconds at tt (8.4 s a clock). A run of 4 idle and 20 running
 clocks at level 0.5 took 193 s at ss_cold and 228 s at ff_hot (about 8 and 9.5 s a clock). dsm_tran
-runs 264 clocks, about 40 CPU minutes a corner. The sine bench needs 576 clocks, about 80 CPU
+runs 296 clocks, about 40 CPU minutes a corner at that rate. The sine bench needs 576 clocks, about 80 CPU
 minutes a corner, so `make sine CORNER=tt` runs it outside CI.
