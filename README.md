@@ -59,11 +59,13 @@ are not met, and the reason, are listed in `signoff/pending`.
 | In-band input noise at 85 C, estimated from .noise (uV rms) | 48.5 | 46.1 | 51.1 | noise |
 | Power-down current at 85 C (uA) | 1.56 | 3.82 | 1.66 | dsm_pd |
 
-The whole modulator converts on transistors: at tt, level 0, its codes alternate between 3 and 4 once
-the sequencer releases the loop, and at ff_hot, level 0.5, they sit at 4 and 5 in the first clocks
-(20-clock runs of earlier versions of dsm_tran outside CI, schematic). Its 296-clock runs still stop
-with "timestep too small" at clock edges at every corner, so mean error, start-up error and power
-are not judged yet. The runs and settings tried so far are listed in the design failures.
+The whole modulator converts on transistors. In the clean-clone `signoff run` of the commit that
+buffers the logic inputs (schematic), 2 of its 13 296-clock dsm_tran runs reached their last clock:
+ff_hot at level 0 (start-up error 0.61 % FS, mean error 0.29 % FS, READY at clock 74, 327 uW) and
+ss_cold at level -0.5 (start-up error 0.61 % FS, mean error 0.29 % FS, READY at clock 90). The other
+11, every tt run among them, stopped with "timestep too small" at clock edges, so the start-up, mean
+error and power rows are not judged yet. The runs and settings tried so far are listed in the design
+failures. The whole `.ci/run` took 60 minutes of wall time on 8 cores.
 
 ## Using it
 
