@@ -100,7 +100,9 @@ Benches
   stopped too, each at its own time: trapezoidal damping xmu=0.4 (tt at levels 0 and 0.5 of 6 runs),
   method=gear (tt, level 0, at 7.129 us, trouble with node vrefp), vntol=1e-4 (tt, level 0, at
   37.25 us, the other three of four still running when they were stopped) and vntol=1e-4 with XSPICE
-  input limiting lifted (3 of 4 runs, two of them at the falling edge at 24.0 us). This is still open.
+  input limiting lifted (3 of 4 runs, two of them at the falling edge at 24.0 us). In the
+  clean-clone signoff run of this design, 11 of 13 runs stopped, from 7.0 to 70.8 us, and ff_hot at
+  level 0 and ss_cold at level -0.5 reached clock 296. This is still open.
 - Power-down current is 3.82 uA at ss, 1.08 V, 85 C against 1.56 uA at tt. The block that leaks is not
   found yet. This is still open.
 
