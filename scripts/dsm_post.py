@@ -14,7 +14,7 @@ PERIOD = 250e-9
 POWER_UP = 1e-6
 FIRST_EDGE = POWER_UP + 125e-9
 SOURCES = ["vdd", "refp0", "refn0", "cm0"]
-CLOCKS = 296
+CLOCKS = measure.SETTLED_START + measure.SETTLED_CLOCKS
 
 
 def tran(folder):
@@ -32,7 +32,7 @@ def tran(folder):
     ready = np.interp(FIRST_EDGE + PERIOD * np.arange(CLOCKS) + PERIOD / 2, time, wave["ready"]) > vdd / 2
     first_ready = int(np.argmax(ready)) + 1 if ready.any() else 0
     print(f"ready_clock = {first_ready}")
-    print(f"mean_code = {measure.window_mean(codes, measure.SETTLED_START, 200):.4f}")
+    print(f"mean_code = {measure.window_mean(codes, measure.SETTLED_START, measure.SETTLED_CLOCKS):.4f}")
     print(f"startup_error_pct = {measure.startup_error_pct(levels):.4f}")
     print(f"mean_error_pct = {measure.mean_error_pct(levels, level):.4f}")
 

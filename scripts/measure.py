@@ -5,6 +5,7 @@ import numpy as np
 LEVELS = 8
 VALID_START = 64
 SETTLED_START = 96
+SETTLED_CLOCKS = 200
 
 
 def code_level(codes):
@@ -44,12 +45,13 @@ def window_mean(values, start, count):
     return float(values[start:start + count].mean())
 
 
-def mean_error_pct(levels, ideal, start=SETTLED_START, count=200):
+def mean_error_pct(levels, ideal, start=SETTLED_START, count=SETTLED_CLOCKS):
     """Mean over count clocks against the ideal level, in % of full scale."""
     return abs(window_mean(levels, start, count) - ideal) * 100.0
 
 
-def startup_error_pct(levels, start=VALID_START, count=32, settled_start=SETTLED_START, settled_count=200):
+def startup_error_pct(levels, start=VALID_START, count=32, settled_start=SETTLED_START,
+                      settled_count=SETTLED_CLOCKS):
     """Mean of the first valid window against the settled mean, in % of full scale.
 
     The settled window starts where the early one ends, so the early error is not diluted.
