@@ -25,7 +25,10 @@ rinn inn0 vinn 1k
 * clock and power-down from kit buffers on the bench supply; PD falls at 1 us, the
 * first clock edge comes 125 ns later
 vddb vddb 0 pwl(0 0 200n {vdd})
-vclk clk0 0 pulse(0 {vdd} 1.125u 2n 2n 123n 250n)
+* The clock source has 0.2 ns edges, as an on-chip clock tree gives. With 2 ns edges the
+* bench's first buffer sat in its high-gain region for several solver steps at every edge,
+* and the transient stopped there with "timestep too small" (design failures, C1).
+vclk clk0 0 pulse(0 {vdd} 1.125u 0.2n 0.2n 124.8n 250n)
 xclkbuf clk clk0 vddb 0 sg13g2_buf_4
 vpd pd0 0 pwl(0 0 200n {vdd} 1u {vdd} 1.001u 0)
 xpdbuf pd pd0 vddb 0 sg13g2_buf_1

@@ -107,9 +107,11 @@ a row, whether it is mended yet or not.
    * - C1
      - 12 of 13 whole-modulator runs stop with "timestep too small" at a clock edge.
      - blocks every whole-modulator row
-     - Not mended. The logic's inputs now pass through kit buffers (its first gates) and the
-       comparator outputs carry their route load, but runs still stop at falling and rising
-       clock edges. The cause is not found yet. See the design failures.
+     - Partly mended. The stops at bench clock edges came from the bench's 2 ns clock ramp into
+       its first kit buffer; the bench clock now has 0.2 ns edges, and in nine full-length runs no
+       run stopped there. The remaining stops come where an RC delay of the clock generator trips
+       its inverter and the phases, LATCH and the comparator resets switch within one solver step.
+       That cause is not mended yet. See the design failures.
      - dsm_tran at every corner, level and sample. The runs that stop are listed in the pending
        list.
    * - C2

@@ -103,6 +103,33 @@ Benches
   input limiting lifted (3 of 4 runs, two of them at the falling edge at 24.0 us). In the
   clean-clone signoff run of this design, 11 of 13 runs stopped, from 7.0 to 70.8 us, and ff_hot at
   level 0 and ss_cold at level -0.5 reached clock 296. This is still open.
+- Replaying the tt level-0 stop (ngspice `stop after` and `resume`, so that the step history is
+  the same) showed where it comes from: the bench's own clock buffer, whose 2 ns input ramp was
+  halfway, while nothing in the modulator had moved yet. Changing one option at that point,
+  itl4=100, gmin=1e-10, vntol=1e-5 and lifting XSPICE input limiting did not pass it; reltol=1e-3,
+  method=gear and xmu=0.3 passed it; chgtol=1e-13 passed it and stopped at the next falling edge.
+  Every stiff node (kit-logic outputs, the PSP gate nodes behind the kit's gate resistance, the node
+  behind cap_cmim's 55 mOhm series resistor) swung step to step by up to 7 mV, about the Newton
+  tolerance at reltol 5e-3. Cause: every clock edge of the bench came through a 2 ns ramp into a kit
+  buffer, which held that buffer in its high-gain region for several solver steps. Fix: the bench's
+  clock source now has 0.2 ns edges, as an on-chip clock tree gives, in dsm_tran and dsm_sine (the
+  sine bench was not rerun). In nine full-length runs with it (signoff sim, one run each,
+  schematic) no run stopped at a bench edge, and tt at levels 0 and -0.5, ss_cold at -0.5 and
+  ff_hot at 0.5 reached clock 296.
+- The other stops of those nine runs, and the stops of every other setting tried, come where an RC
+  delay of the clock generator trips its inverter: 7 to 14 ns after a clock edge at ff_hot and tt,
+  about 20 ns at ss_cold. At the ff_hot level -0.5 stop (2.63 us) the solver took 1 ns steps along
+  the RC ramp and then one 776 ps step in which the delayed phase, LATCH and the reset of all seven
+  comparators switched together; the next step failed down to the smallest step. The clock
+  generator alone, with the same bench clock, loads and settings, ran 1,200 clocks with no stop, so
+  the stop needs the whole modulator around it. Settings that did not cure it in full-length runs:
+  KLU (stopped 3 of 3 with trapezoidal integration and 3 of 3 with gear, and ran slower), TMAX 0.5 ns
+  (stopped at a 2 ns bench edge), reltol 1e-3 (stopped at a 2 ns bench edge), and with 0.2 ns edges
+  trtol=0.2 (tt level 0.5 stopped at 13.76 us), xmu=0.3 (tt levels -0.5 and 0.5 stopped at 12.64
+  and 36.26 us) and method=gear (ff_hot level -0.5 stopped at 19.51 us). Continuing the replayed tt
+  level-0 run past its stop with xmu=0.3 or gear stopped at the same kind of point, at 12.26 and
+  21.01 us, naming node vrefp. Runs of these settings that had not ended when they were stopped
+  are not counted. This is still open.
 - Power-down current is 3.82 uA at ss, 1.08 V, 85 C against 1.56 uA at tt. The block that leaks is not
   found yet. This is still open.
 
