@@ -129,7 +129,10 @@ Benches
   and 36.26 us) and method=gear (ff_hot level -0.5 stopped at 19.51 us). Continuing the replayed tt
   level-0 run past its stop with xmu=0.3 or gear stopped at the same kind of point, at 12.26 and
   21.01 us, naming node vrefp. Runs of these settings that had not ended when they were stopped
-  are not counted. This is still open.
+  are not counted. In the clean-clone signoff run of the commit with 0.2 ns edges, the nine corner
+  runs ended exactly as the hand runs did, and of the four mismatch samples only the second at tt,
+  level 0.5, reached clock 296 (the first at level -0.5 stopped naming node vrefp). This is still
+  open.
 - Power-down current is 3.82 uA at ss, 1.08 V, 85 C against 1.56 uA at tt. The block that leaks is not
   found yet. This is still open.
 

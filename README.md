@@ -59,15 +59,18 @@ are not met, and the reason, are listed in `signoff/pending`.
 | In-band input noise at 85 C, estimated from .noise (uV rms) | 48.5 | 46.1 | 51.1 | noise |
 | Power-down current at 85 C (uA) | 1.56 | 3.82 | 1.66 | dsm_pd |
 
-The whole modulator converts on transistors. In full-length 296-clock dsm_tran runs with the
-bench's 0.2 ns clock edges (`signoff sim`, one run each, schematic), tt at level 0 gave a start-up
-error of 0.46 % FS, a mean error of 0.43 % FS, READY at clock 80 and 157 uW; tt at level -0.5 gave
-0.29 % FS, 0.29 % FS, READY at clock 80 and 155 uW; ss_cold at level -0.5 gave 0.61 % FS, 0.29 % FS,
-READY at clock 90 and 86 uW; ff_hot at level 0.5 gave 0.29 % FS, 0.29 % FS, READY at clock 74 and
-325 uW. The other five runs of the nine (tt at 0.5, ss_cold at 0 and 0.5, ff_hot at -0.5 and 0)
-stopped with "timestep too small" where an RC delay of the clock generator trips, so the start-up
-and mean-error rows are not judged at every corner and the typical-corner row misses its level 0.5.
-The runs and settings tried are listed in the design failures.
+The whole modulator converts on transistors. In the clean-clone `signoff run` of the commit that
+gives the bench clock 0.2 ns edges (schematic), 5 of its 13 296-clock dsm_tran runs reached their
+last clock: tt at level 0 (start-up error 0.46 % FS, mean error 0.43 % FS, READY at clock 80,
+157 uW), tt at level -0.5 (0.29 % FS, 0.29 % FS, READY at clock 80, 155 uW), ss_cold at level -0.5
+(0.61 % FS, 0.29 % FS, READY at clock 90, 86 uW), ff_hot at level 0.5 (0.29 % FS, 0.29 % FS, READY
+at clock 74, 325 uW) and the second mismatch sample at tt, level 0.5 (0.75 % FS, 0.14 % FS). The
+power row is met. The other 8 runs, tt at level 0.5 among them, stopped with "timestep too small"
+where an RC delay of the clock generator trips, so the start-up, mean-error and mismatch rows are
+not judged at every corner and the typical-corner row misses its level 0.5. The same runs made by
+hand before it (`signoff sim`, one run each) gave the same figures and the same stop times. The
+runs and settings tried are listed in the design failures. The whole `.ci/run` took 76 minutes of
+wall time on 8 cores.
 
 ## Using it
 
