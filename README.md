@@ -81,7 +81,7 @@ Verilog, Yosys and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of `SI
 
 Set up a fresh machine and run the whole modulator at the typical corner (about 40 CPU minutes):
 
-    bash .ci/run --setup && signoff sim signoff/dsm.toml dsm_tran --corner tt --at level=0.5
+    bash .ci/run --setup && signoff sim signoff/dsm.toml dsm_tran --corner tt --at level=0
 
 Run the tests (measurement code and the logic testbench):
 
