@@ -116,18 +116,19 @@ Benches
   sine bench was not rerun). In nine full-length runs with it (signoff sim, one run each,
   schematic) no run stopped at a bench edge, and tt at levels 0 and -0.5, ss_cold at -0.5 and
   ff_hot at 0.5 reached clock 296.
-- The other stops of those nine runs, and the stops of every other setting tried, come where an RC
-  delay of the clock generator trips its inverter: 7 to 14 ns after a clock edge at ff_hot and tt,
-  about 20 ns at ss_cold. At the ff_hot level -0.5 stop (2.63 us) the solver took 1 ns steps along
-  the RC ramp and then one 776 ps step in which the delayed phase, LATCH and the reset of all seven
-  comparators switched together; the next step failed down to the smallest step. The clock
-  generator alone, with the same bench clock, loads and settings, ran 1,200 clocks with no stop, so
-  the stop needs the whole modulator around it. Settings that did not cure it in full-length runs:
-  KLU (stopped 3 of 3 with trapezoidal integration and 3 of 3 with gear, and ran slower), TMAX 0.5 ns
-  (stopped at a 2 ns bench edge), reltol 1e-3 (stopped at a 2 ns bench edge), and with 0.2 ns edges
+- The other stops of those nine runs, and of the other settings tried with 0.2 ns edges, come
+  where an RC delay of the clock generator trips its inverter: 7 to 14 ns after a clock edge at
+  ff_hot and tt, about 20 ns at ss_cold. At the ff_hot level -0.5 stop (2.63 us) the solver's steps
+  grew to 1 ns along the RC ramp and then one 776 ps step in which the delayed phase, LATCH and the
+  reset of all seven comparators switched together; the next step failed down to the smallest
+  step. The clock generator alone, with the 2 ns bench clock, its loads and the same settings, ran
+  1,200 clocks with no stop, so the stop needs the whole modulator around it. Settings that did
+  not cure it in full-length runs: with 2 ns edges, KLU (stopped 3 of 3 with trapezoidal
+  integration and 3 of 3 with gear, and ran slower), TMAX 0.5 ns (stopped at a bench edge) and
+  reltol 1e-3 (stopped at a bench edge); and with 0.2 ns edges
   trtol=0.2 (tt level 0.5 stopped at 13.76 us), xmu=0.3 (tt levels -0.5 and 0.5 stopped at 12.64
-  and 36.26 us) and method=gear (ff_hot level -0.5 stopped at 19.51 us). Continuing the replayed tt
-  level-0 run past its stop with xmu=0.3 or gear stopped at the same kind of point, at 12.26 and
+  and 36.26 us) and method=gear (ff_hot level -0.5 stopped at 19.51 us). The replayed tt level-0 run,
+  switched to xmu=0.3 or gear a few steps before its stop, passed it and stopped at the same kind of point, at 12.26 and
   21.01 us, naming node vrefp. Runs of these settings that had not ended when they were stopped
   are not counted. In the clean-clone signoff run of the commit with 0.2 ns edges, the nine corner
   runs ended exactly as the hand runs did, and of the four mismatch samples only the second at tt,
