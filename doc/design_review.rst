@@ -111,7 +111,10 @@ a row, whether it is mended yet or not.
        its first kit buffer; the bench clock now has 0.2 ns edges, and in nine full-length runs no
        run stopped there. The remaining stops come where an RC delay of the clock generator trips
        its inverter and the phases, LATCH and the comparator resets switch within one solver step.
-       That cause is not mended yet. See the design failures.
+       A Newton solve over such a step can fail, and ngspice then restarts from the failed iterate,
+       which the kit's OSDI models take without limiting, so every retry fails. That cause is not
+       mended yet: no solver setting tried removes it at a cost CI can carry. See the design
+       failures.
      - dsm_tran at every corner, level and sample. The runs that stop are listed in the pending
        list.
    * - C2

@@ -68,9 +68,11 @@ at clock 74, 325 uW) and the second mismatch sample at tt, level 0.5 (0.75 % FS,
 power row is met. The other 8 runs, tt at level 0.5 among them, stopped with "timestep too small"
 where an RC delay of the clock generator trips, so the start-up, mean-error and mismatch rows are
 not judged at every corner and the typical-corner row misses its level 0.5. The same runs made by
-hand before it (`signoff sim`, one run each) gave the same figures and the same stop times. The
-runs and settings tried are listed in the design failures. The whole `.ci/run` took 76 minutes of
-wall time on 8 cores.
+hand before it (`signoff sim`, one run each) gave the same figures and the same stop times. A
+stop comes when a Newton solve fails over the step that holds such a trip: ngspice 45 then
+restarts from the failed iterate, which the kit's OSDI models take without limiting, so every
+retry fails. The runs and settings tried are listed in the design failures. The whole `.ci/run`
+took 76 minutes of wall time on 8 cores.
 
 ## Using it
 
