@@ -134,49 +134,50 @@ Benches
   runs ended exactly as the hand runs did, and of the four mismatch samples only the second at tt,
   level 0.5, reached clock 296 (the first at level -0.5 stopped naming node vrefp). This is still
   open.
-- Why one failed step ends the run. After a Newton solve fails, ngspice 45 cuts the step by 8 and
-  starts the next solve from the last failed iterate, not from the accepted solution, and the
-  kit's PSP and r3_cmc models, compiled through OSDI, are evaluated at that iterate: they get no
-  predictor and no voltage limiting (the kit's Verilog-A has no $limit). A solve that runs away
-  therefore poisons every retry down to the smallest step. Replays of the ff_hot level -0.5 stop
-  at 2.63273 us (ngspice `stop after` and `resume`, scratch copies, schematic) show it: from the
-  state after the last accepted step, the next step failed with every setting tried
-  (method=gear, reltol 1e-3 and 5e-2, trtol 0.05, itl4=2000, gmin=1e-8, XSPICE input limits
-  lifted, the bench's reference resistor at 1 or 100 Ohm), and afterwards every device reported
-  NaN (`show all`); trtol 0.05 set four steps earlier passed the same point and ran to 6 us. One
-  nmos, one pmos and one rhigh of the kit alone gave finite values at terminal voltages up to
-  100 V (op and transient, ff, 85 C), so the NaN comes from the runaway solve. The solve that
-  fails is one whose step holds a trip: along an RC ramp the step grows to TMAX, and the
-  truncation-error test sees the ramp but not the kit gates. In a three-inverter deck, a
-  rail-to-rail swing within one 1 ns step was accepted at reltol 5e-3 and trtol 1 (the value
-  ngspice sets when XSPICE devices are present), with reltol 1e-3, and with a linear 20 fF
-  capacitor on the node; trtol 0.1 or 0.05, or gear with trtol 0.3, spread it over several steps.
-  In a replay at trtol 0.1 (tt, level 0.5, stopped at 4.76 us) the last accepted steps were 1 ns
-  long while the non-overlap RC node was halfway up and its inverter had begun to switch, so
-  resolving edges after the fact does not shorten the step that holds the trip.
+- Why one failed step ends the run. After a Newton solve fails, ngspice cuts the step by 8 and
+  starts the next solve from the last failed iterate, not from the accepted solution (its
+  dctran.c and niiter.c, read in ngspice's public source), and the kit's PSP and r3_cmc models,
+  compiled through OSDI, are evaluated at that iterate: they get no predictor and no voltage
+  limiting (the kit's Verilog-A has no $limit). A solve that runs away therefore poisons every
+  retry down to the smallest step. Replays of the ff_hot level -0.5 stop at 2.63273 us (ngspice
+  `stop after` and `resume`, scratch copies, schematic) show it: from the state after the last
+  accepted step, the next step failed with every setting tried (method=gear, reltol 1e-3 and
+  5e-2, trtol 0.05, itl4=2000, gmin=1e-8, XSPICE input limits lifted, the bench's reference
+  resistor at 1 or 100 Ohm), and afterwards every device reported NaN (`show all`); trtol 0.05
+  set four steps earlier passed the same point and ran to 6 us, with 2.3 times the steps a
+  clock. One nmos, one pmos and one rhigh of the kit alone, in a scratch deck, gave finite
+  values at terminal voltages up to 100 V (op and transient, ff, 85 C), so the NaN comes from the
+  runaway solve. The solve that fails is one whose step holds a trip: along an RC ramp the step
+  grows to TMAX, and the truncation-error test sees the ramp but not the kit gates. In a scratch
+  deck of three kit inverters on a slow ramp (tt), a rail-to-rail swing within one 1 ns step was
+  accepted at reltol 5e-3 and trtol 1 (the value ngspice sets when XSPICE devices are present),
+  with reltol 1e-3, and with a linear 20 fF capacitor on the node; trtol 0.1 or 0.05, or gear
+  with trtol 0.3, spread it over several steps. In a replay at trtol 0.1 (tt, level 0.5, stopped
+  at 4.76 us) the last accepted steps were 1 ns long while the non-overlap RC node was halfway up
+  and its inverter had begun to switch, so resolving edges after the fact does not shorten the
+  step that holds the trip.
 - Full-length runs with 0.2 ns bench edges tried for that cause (signoff sim, one run each,
   scratch copies, schematic; a run cut short by hand is not counted). None cured it:
   chgtol=1e-15 (tt level 0.5 at 38.14 us, ff_hot -0.5 at 55.13 us, ss_cold 0 at 55.90 us; ff_hot
   0 reached clock 296: start-up error 0.61 % FS, mean error 0.29 % FS, 327 uW), chgtol=1e-16 (tt
   0.5 at 20.76 us), reltol 1e-3 (ff_hot -0.5 at 25.88 us, ff_hot 0 at 4.01 us), reltol 2e-3
   (ff_hot -0.5 at 3.13 us), trtol=0.1 (tt 0.5 at 4.76 us), gear with trtol=0.3 (tt 0.5 at
-  13.89 us), itl4=50 (ff_hot -0.5 at 2.63273 us, the same point as without it), and the logic as its kit-cell netlist with no XSPICE device (ss_cold 0 at
-  1.40 us, naming node vrefp). A TMAX of 5 ns made the stops come sooner (tt 0 at 5.64 us; with
-  reltol 1e-3, ss_cold 0 at 1.39 us and ff_hot -0.5 at 12.13 us). A larger step at the trips
-  stops the run sooner and a smaller one later, which fits the cause above. TMAX 0.5 ns (`.tran
-  0.5n`) went furthest: of the five cases that stop at TMAX 1 ns, tt level 0.5 (start-up error
-  0.61 % FS, mean error 0.29 % FS, 156 uW), ff_hot -0.5 (0.29, 0.29 % FS, 325 uW), ff_hot 0 (0.29,
-  0.29 % FS, 327 uW) and ss_cold 0 (1.50, 0.29 % FS, 87 uW) reached clock 296, in about 48 minutes
-  each against about 40 with eight runs at once, and ss_cold 0.5 still stopped, at 61.00 us. Over
-  the whole set that `signoff run` makes (nine corner runs and four mismatch samples), TMAX 0.5 ns
-  brought 9 of 13 runs to clock 296 against 5 at 1 ns: tt at levels -0.5 (0.75, 0.14 % FS,
-  155 uW), 0 (0.46, 0.43 % FS, 157 uW) and 0.5, ss_cold -0.5 (1.64, 0.14 % FS, 86 uW) and 0,
-  ff_hot at all three levels (0.5: 0.29, 0.29 % FS, 326 uW) and the first mismatch sample at tt,
-  level 0.5. The first and second samples at level -0.5 stopped at 45.39 and 16.88 us, and the
-  second at level 0.5, which reached clock 296 at 1 ns, stopped at 39.00 us. So a smaller step
-  makes a stop rarer but does not remove it. trtol 0.05 took 2.3 times the steps a clock. No
-  setting tried removes the stops. This is still open. A remedy has to keep every solve that holds a trip from failing, or has to come
-  from a simulator that restarts a failed step from the accepted solution.
+  13.89 us), itl4=50 (ff_hot -0.5 at 2.63273 us, the same point as without it), and the logic as
+  its kit-cell netlist with no XSPICE device (ss_cold 0 at 1.40 us, naming node vrefp). A TMAX of
+  5 ns made the stops come sooner (tt 0 at 5.64 us; with reltol 1e-3, ss_cold 0 at 1.39 us and
+  ff_hot -0.5 at 12.13 us). TMAX 0.5 ns (`.tran 0.5n`) went furthest. Over the whole set that
+  `signoff run` makes (nine corner runs and four mismatch samples) it brought 9 of 13 runs to
+  clock 296, against 5 at 1 ns, each in about 48 minutes against about 40 with eight runs at once.
+  Start-up error, mean error and power of those runs: tt at levels -0.5 (0.75, 0.14 % FS,
+  155 uW), 0 (0.46, 0.43 % FS, 157 uW) and 0.5 (0.61, 0.29 % FS, 156 uW), ss_cold at -0.5 (1.64,
+  0.14 % FS, 86 uW) and 0 (1.50, 0.29 % FS, 87 uW), ff_hot at -0.5 (0.29, 0.29 % FS, 325 uW), 0
+  (0.29, 0.29 % FS, 327 uW) and 0.5 (0.29, 0.29 % FS, 326 uW), and the first mismatch sample at
+  tt, level 0.5. ss_cold at level 0.5 stopped at 61.00 us, the first and second samples at level
+  -0.5 at 45.39 and 16.88 us, and the second at level 0.5, which reached clock 296 at 1 ns, at
+  39.00 us. A larger step at the trips stops a run sooner and a smaller one makes a stop rarer,
+  which fits the cause above, but no setting tried removes the stops. This is still open. A
+  remedy has to keep every solve that holds a trip from failing, or has to come from a simulator
+  that restarts a failed step from the accepted solution.
 - Power-down current is 3.82 uA at ss, 1.08 V, 85 C against 1.56 uA at tt. The block that leaks is not
   found yet. This is still open.
 
