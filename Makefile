@@ -8,7 +8,7 @@ XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; s
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
-.PHONY: all cells logic test sine clean
+.PHONY: all cells logic test sine ramp clean
 
 all: cells logic
 
@@ -43,6 +43,13 @@ sine: all
 	sed -e '/^# Own rows/,$$d' signoff/dsm.toml > build/long/dsm_long.toml
 	printf '[[bench]]\nname = "dsm_sine"\ndeck = "benches/dsm_sine.sp"\npost = "python3 scripts/dsm_post.py sine"\nminutes = 120\n' >> build/long/dsm_long.toml
 	signoff sim build/long/dsm_long.toml dsm_sine --corner $(CORNER)
+
+# Start the modulator from a 100 us supply ramp with PD low, outside CI (about 70 CPU minutes)
+ramp: all
+	@mkdir -p build/long
+	sed -e '/^# Own rows/,$$d' signoff/dsm.toml > build/long/dsm_long.toml
+	printf '[[bench]]\nname = "dsm_ramp"\ndeck = "benches/dsm_ramp.sp"\npost = "python3 scripts/dsm_post.py ramp"\nminutes = 120\n' >> build/long/dsm_long.toml
+	signoff sim build/long/dsm_long.toml dsm_ramp --corner $(CORNER) --at level=0.5
 
 clean:
 	rm -rf build

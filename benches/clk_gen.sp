@@ -1,81 +1,59 @@
-* clkgen phases with their loads
+Clock phases and DAC timing in the whole modulator
+.include $ROOT/spice/integ1.spice
+.include $ROOT/spice/integ2.spice
+.include $ROOT/spice/quantizer.spice
+.include $ROOT/spice/dsm.spice
+.include $ROOT/build/logic/dsm_ctrl_cells.spice
 
-* Supplies and clock
-* Ramp the supply from zero so that the operating point is trivial at every corner.
-vdd VDD 0 pwl(0 0 20n {vdd})
-vclk clk_src 0 pulse(0 {vdd} 50n 0.2n 0.2n 124.8n 250n)
-vpd PD 0 pwl(0 0 20n {vdd} 300n {vdd} 300.2n 0 1800n 0 1800.2n {vdd})
-* Drive CLK from its own supply so that power-down current is the generator alone
-vdrv VDRV 0 pwl(0 0 20n {vdd})
-xdrv CLK clk_src VDRV 0 sg13g2_buf_4
-ehalf half 0 VDD 0 0.5
+* supply and bench references through 10 ohm, ramped from 0 V with PD high
+* Every gate crosses its threshold slowly while the supply ramps, and a 2 ns step over that
+* failed at ss_cold. The pulse below puts a breakpoint every 0.5 ns until 110 ns, which holds
+* the step near 0.1 ns for the ramp alone.
+vstep step 0 pulse(0 1m 0 0.5n 0.5n 0.5n 2n 55)
+rstep step 0 1k
+vdd vdd 0 pwl(0 0 100n {vdd})
+vrefp0 refp0 0 pwl(0 0 100n 0.943)
+rrefp refp0 vrefp 10
+vrefn0 refn0 0 pwl(0 0 100n 0.257)
+rrefn refn0 vrefn 10
+vcm0 cm0 0 pwl(0 0 100n 0.6)
+rcm cm0 vcm 10
 
-* Clock generator and loads
-xclk VDD 0 CLK PD CLKG P1 P1B P1E P2 P2B P2E P2D P2DB LATCH clkgen
-cclkg CLKG 0 20f
-cp1 P1 0 150f
-cp1e P1E 0 60f
-cp2 P2 0 150f
-cp2e P2E 0 60f
-cp2d P2D 0 60f
-cp1b P1B 0 50f
-cp2b P2B 0 50f
-cp2db P2DB 0 50f
-clatch LATCH 0 70f
+* Toggle the input between -1 and +1 of full scale every clock, 60 ns after CLK falls. The
+* integrators are held in reset through the measured clocks, so the code steps between 0 and 7
+* and every DWA bit moves at each edge, with at least half a step of comparator overdrive.
+vinp0 inp0 0 pulse({0.6 - 0.3} {0.6 + 0.3} 510n 1n 1n 249n 500n)
+rinp inp0 vinp 1k
+vinn0 inn0 0 pulse({0.6 + 0.3} {0.6 - 0.3} 510n 1n 1n 249n 500n)
+rinn inn0 vinn 1k
 
+* clock and power-down from kit buffers on the bench supply; PD falls at 200 ns
+vddb vddb 0 pwl(0 0 100n {vdd})
+vclk clk0 0 pulse(0 {vdd} 325n 0.2n 0.2n 124.8n 250n)
+xclkbuf clk clk0 vddb 0 sg13g2_buf_4
+vpd pd0 0 pwl(0 0 100n {vdd} 200n {vdd} 200.2n 0)
+xpdbuf pd pd0 vddb 0 sg13g2_buf_1
+
+* The logic is its kit-cell netlist here, so the DWA selection arrives with its own delay.
+xdut vdd 0 vinp vinn vrefp vrefn vcm clk pd code0 code1 code2 ready dsm
+
+xload0 out0 code0 vddb 0 sg13g2_buf_1
+xload1 out1 code1 vddb 0 sg13g2_buf_1
+xload2 out2 code2 vddb 0 sg13g2_buf_1
+xload3 out3 ready vddb 0 sg13g2_buf_1
+
+* Without XSPICE devices ngspice keeps trtol at 7 and takes 0.4 ns steps through the edges. The
+* deck sets trtol=1, the value that the whole-modulator bench gets from its bridges, which put
+* every margin within 0.05 ns of a run capped at 0.1 ns steps.
+.option reltol=5e-3 trtol=1
+.tran 0.05n 2.1u 0 2n
 .control
-set num_threads=1
-option method=gear reltol=1e-4
-save VDD half CLK CLKG P1 P1B P1E P2 P2B P2E P2D P2DB LATCH PD vdd#branch
-tran 0.1n 2300n
-
-* Measure the fourth clock
-
-meas tran p1_fall when v(P1)=v(half) fall=1 td=800n
-meas tran p2_rise when v(P2)=v(half) rise=1 td=800n
-meas tran p2_fall when v(P2)=v(half) fall=1 td=1000n
-meas tran p1_rise when v(P1)=v(half) rise=1 td=1000n
-meas tran p1e_fall when v(P1E)=v(half) fall=1 td=800n
-meas tran p2e_fall when v(P2E)=v(half) fall=1 td=1000n
-meas tran p2d_rise when v(P2D)=v(half) rise=1 td=800n
-meas tran p2d_fall when v(P2D)=v(half) fall=1 td=1000n
-meas tran latch_rise when v(LATCH)=v(half) rise=1 td=800n
-meas tran p1_slew trig v(P1) val=0.12 td=800n rise=1 targ v(P1) val=0.96 td=800n rise=1
-meas tran p2_slew trig v(P2) val=0.12 td=800n rise=1 targ v(P2) val=0.96 td=800n rise=1
-
-* Power-down levels and supply current after PD rises
-meas tran pd_p1 max v(P1) from=1900n to=2300n
-meas tran pd_p2 max v(P2) from=1900n to=2300n
-meas tran pd_p2d max v(P2D) from=1900n to=2300n
-meas tran pd_latch max v(LATCH) from=1900n to=2300n
-meas tran pd_clkg max v(CLKG) from=1900n to=2300n
-meas tran pd_p1b min v(P1B) from=1900n to=2300n
-meas tran pd_idd avg i(vdd) from=1900n to=2300n
-meas tran run_idd avg i(vdd) from=800n to=1800n
-
-if p1_fall > 0 and p2_rise > 0 and p2_fall > 0 and p1_rise > 0
-  let nonoverlap_12 = (p2_rise - p1_fall) * 1e9
-  let nonoverlap_21 = (p1_rise - p2_fall) * 1e9
-  print nonoverlap_12 nonoverlap_21
-end
-if p2d_rise > 0 and p2d_fall > 0
-  let p2d_delay = (p2d_rise - p1_fall) * 1e9
-  let p2d_fall_skew = (p2d_fall - p2_fall) * 1e9
-  print p2d_delay p2d_fall_skew
-end
-if p1e_fall > 0 and p2e_fall > 0
-  let p1e_lead = (p1_fall - p1e_fall) * 1e9
-  let p2e_lead = (p2_fall - p2e_fall) * 1e9
-  print p1e_lead p2e_lead
-end
-if latch_rise > 0
-  let latch_skew = (latch_rise - p1e_fall) * 1e9
-  print latch_skew
-end
-let p1_slew_ns = p1_slew * 1e9
-let p2_slew_ns = p2_slew * 1e9
-let pd_idd_na = -pd_idd * 1e9
-let run_power_uw = -run_idd * v(VDD)[length(v(VDD)) - 1] * 1e6
-print p1_slew_ns p2_slew_ns pd_p1 pd_p2 pd_p2d pd_latch pd_clkg pd_p1b pd_idd_na run_power_uw
+save v(vdd) v(clk) v(xdut.p1) v(xdut.p1e) v(xdut.p2) v(xdut.p2e) v(xdut.p2d) v(xdut.latch)
++ v(xdut.gsp) v(xdut.gsn) v(xdut.gsv) v(vinp) v(vinn) v(vcm)
++ v(xdut.d0) v(xdut.d1) v(xdut.d2) v(xdut.d3) v(xdut.d4) v(xdut.d5) v(xdut.d6) v(xdut.d7) v(xdut.rsti)
+run
+wrdata clk_gen.txt v(vdd) v(clk) v(xdut.p1) v(xdut.p1e) v(xdut.p2) v(xdut.p2e) v(xdut.p2d) v(xdut.latch)
++ v(xdut.gsp) v(xdut.gsn) v(xdut.gsv) v(vinp) v(vinn) v(vcm)
++ v(xdut.d0) v(xdut.d1) v(xdut.d2) v(xdut.d3) v(xdut.d4) v(xdut.d5) v(xdut.d6) v(xdut.d7) v(xdut.rsti)
 .endc
 .end

@@ -35,16 +35,26 @@ xload1 out1 code1 vddb 0 sg13g2_buf_1
 xload2 out2 code2 vddb 0 sg13g2_buf_1
 xload3 out3 ready vddb 0 sg13g2_buf_1
 
-.tran 1n 4u
+* A node held only by leakage drifts for microseconds, so the current is taken in two windows
+* and the bench shows that they agree.
+.tran 1n 8u
 .control
 run
-meas tran isupply avg i(vdd) from=2u to=4u
-meas tran irefp avg i(vrefp0) from=2u to=4u
-meas tran irefn avg i(vrefn0) from=2u to=4u
-meas tran icm avg i(vcm0) from=2u to=4u
+meas tran isupply avg i(vdd) from=6u to=8u
+meas tran irefp avg i(vrefp0) from=6u to=8u
+meas tran irefn avg i(vrefn0) from=6u to=8u
+meas tran icm avg i(vcm0) from=6u to=8u
+meas tran isupply_early avg i(vdd) from=4u to=6u
+meas tran irefp_early avg i(vrefp0) from=4u to=6u
+meas tran irefn_early avg i(vrefn0) from=4u to=6u
+meas tran icm_early avg i(vcm0) from=4u to=6u
 let idd = (abs(isupply) + abs(irefp) + abs(irefn) + abs(icm)) * 1e6
+let idd_early = (abs(isupply_early) + abs(irefp_early) + abs(irefn_early) + abs(icm_early)) * 1e6
 let supply_ua = abs(isupply) * 1e6
+let idd_change_pct = abs(idd - idd_early) / idd * 100
 echo "supply_ua = $&supply_ua"
+echo "idd_early_ua = $&idd_early"
 echo "idd_ua = $&idd"
+echo "idd_change_pct = $&idd_change_pct"
 .endc
 .end

@@ -42,7 +42,7 @@ xload3 out3 ready vddb 0 sg13g2_buf_1
 
 * Run at a relative tolerance of 5e-3, as dsm_tran
 .option reltol=5e-3
-.tran 1n 145.4u
+.tran 1n 145.4u 0 2n
 .control
 save v(code0) v(code1) v(code2) v(vdd)
 run

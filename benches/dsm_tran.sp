@@ -42,8 +42,10 @@ xload2 out2 code2 vddb 0 sg13g2_buf_1
 xload3 out3 ready vddb 0 sg13g2_buf_1
 
 * Run at a relative tolerance of 5e-3: 20 clocks at tt took 168 s against 258 s at 1e-3.
+* Every event of the clock generator and the logic follows a CLK edge within a few ns, so the
+* step may grow to 2 ns in the quiet rest of each phase.
 .option reltol=5e-3
-.tran 1n 75.3u
+.tran 1n 75.3u 0 2n
 .control
 save v(code0) v(code1) v(code2) v(ready) v(lev) v(vdd) i(vdd) v(refp0) i(vrefp0) v(refn0) i(vrefn0) v(cm0) i(vcm0)
 run

@@ -192,10 +192,10 @@ C {lab_pin.sym} -20 1600 0 0 {name=l120 lab=DETB}
 C {lab_pin.sym} 20 1630 0 0 {name=l121 lab=VSS}
 C {lab_pin.sym} 20 1600 0 0 {name=l122 lab=VSS}
 T {restarts the delay on a supply dip} -60 1670 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 1600 0 0 {name=CK model=cap_cmim w=21e-6 l=21e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 1600 0 0 {name=CK model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 1570 0 0 {name=l123 lab=OKC}
 C {lab_pin.sym} 400 1630 0 0 {name=l124 lab=VSS}
-T {0.67 pF for about 2 us after the core starts} 340 1670 0 0 0.2 0.2 {}
+T {0.49 pF: BIAS_OK after the core current settles at ff_hot, within 20 clocks of PD at ss_cold} 340 1670 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1600 0 0 {name=MKR l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1570 0 0 {name=l125 lab=OKC}
 C {lab_pin.sym} 780 1600 0 0 {name=l126 lab=PD}
@@ -217,3 +217,9 @@ C {opin.sym} -400 120 0 0 {name=p4 lab=VCMI}
 C {iopin.sym} -400 160 0 0 {name=p5 lab=IBOTA1}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=IBOTA2}
 C {opin.sym} -400 240 0 0 {name=p7 lab=BIAS_OK}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1600 0 0 {name=MDC l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 1570 0 0 {name=l133 lab=DET}
+C {lab_pin.sym} 1980 1600 0 0 {name=l134 lab=PD}
+C {lab_pin.sym} 2020 1630 0 0 {name=l135 lab=VSS}
+C {lab_pin.sym} 2020 1600 0 0 {name=l136 lab=VSS}
+T {holds DET low in power-down; leakage alone let it drift into the inverter's conducting band at 85 C} 1940 1670 0 0 0.2 0.2 {}

@@ -28,15 +28,14 @@ bench or run that covers it, and says so where that bench is not built yet.
      - The OTAs work at VCMI (0.24 to 0.41 V from the bias block) with NMOS top-plate switches.
        The input and VCM switches are bootstrapped. VREFP is passed by PMOS and VREFN by NMOS.
        Resets short outputs together and virtual grounds together.
-     - dsm_tran at ss_cold, whose long run does not complete yet. The switch on-resistance sweep
-       from 0.2 to 1.0 V at ss_cold is not run yet.
+     - dsm_tran at ss_cold at every level. The switch on-resistance sweep from 0.2 to 1.0 V at
+       ss_cold is not run yet.
    * - R3
      - Power-down current with CLK running at ff_hot: flops in reset still take clock energy.
      - blocks pd_current
      - PD gates CLK in clkgen ahead of every fanout. The bench clock driver has its own supply.
-     - dsm_pd at 85 C at every corner: 1.56, 3.82 and 1.66 uA at tt, ss and ff (signoff run,
-       schematic), so ss is still
-       open. The run with CLK stopped is not recorded yet.
+     - dsm_pd at 85 C at every corner: 0.34, 0.07 and 1.72 uA at tt, ss and ff (signoff sim,
+       schematic, after D1). The run with CLK stopped is not recorded yet.
    * - R4
      - A supply ramp with PD low lets the sequencer start from random flop states and release the
        loop before the bias settles.
@@ -74,8 +73,8 @@ bench or run that covers it, and says so where that bench is not built yet.
      - costs margin on CI time
      - Mismatch rows take 2 samples and planted faults go on short benches. A 20-clock run at tt and
        ss_cold was timed first.
-     - The CPU time per clock is in the README: about 8 to 9.5 s a clock, so the sine bench runs
-       outside CI.
+     - The CPU time per clock and the wall time of the whole CI run are in the README. The sine
+       bench runs outside CI.
    * - R10
      - Above -2 dBFS the second integrator swings more than planned.
      - minor
@@ -107,16 +106,12 @@ a row, whether it is mended yet or not.
    * - C1
      - 12 of 13 whole-modulator runs stop with "timestep too small" at a clock edge.
      - blocks every whole-modulator row
-     - Partly mended. The stops at bench clock edges came from the bench's 2 ns clock ramp into
-       its first kit buffer; the bench clock now has 0.2 ns edges, and in nine full-length runs no
-       run stopped there. The remaining stops come where an RC delay of the clock generator trips
-       its inverter and the phases, LATCH and the comparator resets switch within one solver step.
-       A Newton solve over such a step can fail, and ngspice then restarts from the failed iterate,
-       which the kit's OSDI models take without limiting, so every retry fails. That cause is not
-       mended yet: no solver setting tried removes it at a cost CI can carry. See the design
-       failures.
-     - dsm_tran at every corner, level and sample. The runs that stop are listed in the pending
-       list.
+     - Mended. A failed Newton solve over a step that holds a logic trip ends the run, because
+       ngspice restarts from the failed iterate and the kit's OSDI models take it without
+       limiting. The bench clock has 0.2 ns edges, and the clock generator is built from kit delay
+       cells, so no slow ramp drives a logic threshold (D5).
+     - Every dsm_tran run of the clean-clone signoff run reaches clock 296, at every corner, level
+       and sample (README).
    * - C2
      - The AC benches reach their operating point only by the transient fallback, and integ1_loop
        finds none at 85 C.
@@ -130,8 +125,8 @@ a row, whether it is mended yet or not.
    * - C3
      - Power-down current of 3.82 uA at ss, 1.08 V, 85 C.
      - blocks pd_current
-     - Not mended yet.
-     - dsm_pd at every corner.
+     - Mended with D1.
+     - dsm_pd at every corner at 85 C (pd_current, pd_settled).
    * - C4
      - Comparator offset sigma of 11 mV and 20 % threshold drift over corners.
      - costs margin on the model's SNDR
@@ -145,20 +140,28 @@ a row, whether it is mended yet or not.
    * - C6
      - The loop is released 24 clocks after BIAS_OK, and READY rose at clock 80.
      - costs margin on startup
-     - Not mended yet.
-     - startup at every corner, and the 100 us ramp once, not run yet.
+     - Mended. The integrators leave reset 8 clocks after the logic's reset release and READY
+       rises 36 clocks after it. The BIAS_OK delay capacitor is 0.49 pF, which keeps BIAS_OK after
+       the bias current settles at ff_hot (bias_start) and brings it within about 20 clocks of PD
+       at ss_cold.
+     - startup at every corner and level. READY is printed by dsm_tran: clock 50 at tt and 57 at
+       ss_cold. The 100 us supply ramp with PD low is not run yet on the whole modulator.
    * - C7
      - clk_gen, ctrl_clk and quant are run by no row or target.
      - minor
-     - Not mended yet.
-     - Make targets, not built yet.
+     - clk_gen is the clock bench of D5 and D6, with rows of its own. ctrl_clk is removed, because
+       clk_gen runs the clock generator, the logic and the DAC drive with their real loads. quant
+       is run by signoff and gets its row with C4.
+     - clk_gen rows (clk_p1e_lead, clk_p2e_lead, clk_nonoverlap_12, clk_nonoverlap_21,
+       clk_dac_order, clk_dwa_margin). The quant row is not written yet.
    * - C8
      - The DAC switches opened with early phase 2, before the top-plate switches on P2, so their
        charge landed in Ci in proportion to the code (about 2.7 % DAC gain error at tt).
      - blocks mean_error_mismatch, risks model_agree
-     - P2D is now the AND of P2 and the slow delayed phase, so it falls one gate after P2 and the
-       bottom plates open last. Its rising edge is unchanged.
-     - The short drift bench at codes 0 and 7 is not built yet.
+     - P2D is the AND of P2 and a slow copy of early phase 2, so it falls one gate after P2 and the
+       bottom plates open last.
+     - dac_drift at codes 0 and 7 (row dac_drift) and clk_dac_order. In a scratch copy with P2D
+       falling on early phase 2 the drift was about 2.1 % FS a clock, against 0.06 to 0.13 % FS.
    * - C9
      - The settled window of the start-up figure contained the early window, so a true 2.38 % FS
        error printed as 2.00 %.
@@ -170,5 +173,62 @@ a row, whether it is mended yet or not.
    * - C10
      - About 4.5 s of CPU a clock at tt.
      - costs the CI aim
-     - Not mended yet.
+     - Not mended. The step may grow to 2 ns between bursts, but each clock still takes about 266
+       steps, 145 of them in the bursts after the two edges.
      - The README benchmark.
+
+Review of the second landing
+----------------------------
+
+The landed main was read again as netlists, with the power-down bench split per block and the
+transient stop followed into ngspice's source. D2 and D3 belong to the corners work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - Node DET of the bias block is held in power-down only by leakage, drifts into the band where
+       inverter XI0 conducts, and draws 3.79 of the 3.82 uA at ss, 1.08 V, 85 C.
+     - blocks pd_current
+     - An NMOS on PD clamps DET to VSS.
+     - dsm_pd at every corner at 85 C, with two windows that must agree (pd_settled). bias_start
+       at both ramps.
+   * - D2
+     - The CMFB transmission gates of ota1 and ota2 pass levels near VDD - 0.5 V, inside the band
+       where neither device of a plain gate is on at ss_cold.
+     - may block CMFB settling at ss_cold
+     - Not mended yet.
+     - The on-resistance sweep at ss_cold, not run yet.
+   * - D3
+     - The comparator's signal and threshold pairs differ in size and body, and each LATCH edge
+       kicks the floating summer node.
+     - costs margin on the model's SNDR
+     - Not mended yet.
+     - The quantizer bench with mismatch samples and its own row, not built yet.
+   * - D4
+     - The d_cosim output bridges drive 1.2 V at every corner, and the input thresholds are fixed
+       at 0.55 V.
+     - minor, bench realism
+     - The bridges drive the supply's level and sense at half the supply.
+     - dsm_tran at every corner.
+   * - D5
+     - The clock generator's RC delays let the solver's step grow along a ramp, and an inverter
+       trips inside one step with the phases, LATCH or the DAC drive behind it.
+     - blocks every whole-modulator row
+     - Kit delay cells (sg13g2_dlygate4sd3_1, one to four a delay). Every event follows a CLK edge
+       within about 4 ns at ss_cold. The plan's 5 ns non-overlap and 15 ns DAC delay are replaced
+       by margins measured with the real loads.
+     - Every dsm_tran run to clock 296. clk_gen at every corner, with the logic as kit cells.
+   * - D6
+     - Nothing measured whether the bootstrapped switches are off before the other phase turns
+       on.
+     - may block every whole-modulator row
+     - Two delay cells in each feedback path of the non-overlap.
+     - clk_nonoverlap_12 and clk_nonoverlap_21 at every corner: GSP and GSN below their source
+       plus 0.3 V before P2 reaches 10 % of the supply, and GSV and P2D off before P1 does.

@@ -12,8 +12,10 @@ module dsm_ctrl (
     output logic       rsti
 );
 
-    localparam int unsigned RESET_CLOCKS = 24;
-    localparam int unsigned READY_CLOCKS = 64;
+    // READY must rise within 64 clocks of PD falling. BIAS_OK takes up to about 20 of them at
+    // ss_cold and the release 2 more, which leaves 42; 36 keeps some spare.
+    localparam int unsigned RESET_CLOCKS = 8;
+    localparam int unsigned READY_CLOCKS = 36;
 
     // Synchronise reset release
     logic reset_async;
@@ -37,12 +39,14 @@ module dsm_ctrl (
         for (int i = 0; i < 7; i++) ones = ones + {2'b00, therm[i]};
     end
 
-    // Rotate the selection window to the pointer
+    // Rotate the thermometer code to the pointer
+    // The code itself is the selection window, so the path from the comparators to the DAC is
+    // three mux levels with no adder. A bubble still selects exactly as many units as the code.
     logic [2:0] pointer;
     logic [7:0] window;
     logic [15:0] doubled;
 
-    assign window = 8'((9'd1 << ones) - 9'd1);
+    assign window = {1'b0, therm};
     assign doubled = {window, window} << pointer;
     assign dwa = doubled[15:8];
 

@@ -16,6 +16,11 @@ FIRST_EDGE = POWER_UP + 125e-9
 SOURCES = ["vdd", "refp0", "refn0", "cm0"]
 CLOCKS = measure.SETTLED_START + measure.SETTLED_CLOCKS
 
+# After a slow supply ramp the 32 clocks from READY are held against the next 100.
+FIRST_EDGE_RAMP = 125e-9
+RAMP_VALID = 32
+RAMP_SETTLED = 100
+
 
 def tran(folder):
     names = ["code0", "code1", "code2", "ready", "level", "vdd", "i_vdd",
@@ -55,8 +60,31 @@ def sine(folder):
     print(f"sndr_db = {measure.sndr_db(levels, 3, 12):.2f}")
 
 
+def ramp(folder):
+    names = ["code0", "code1", "code2", "ready", "level", "vdd"]
+    time, wave = measure.read_wrdata(folder / "dsm_ramp.txt", names)
+    vdd = float(wave["vdd"][-1])
+    level = float(np.median(wave["level"]))
+    print(f"reading {time.size} points, level {level:+.3f} FS, VDD {vdd:.3f} V")
+
+    # count clocks from the edge that raised READY
+    rises = measure.crossings(time, wave["ready"], vdd / 2, rising=True)
+    if rises.size != 1:
+        raise ValueError(f"READY rises {rises.size} times, once expected")
+    supply_up = measure.first_after(measure.crossings(time, wave["vdd"], 0.9 * vdd, rising=True), 0.0)
+    print(f"ready_after_supply_us = {(rises[0] - supply_up) * 1e6:.3f}")
+    first_edge = FIRST_EDGE_RAMP + PERIOD * np.floor((rises[0] - FIRST_EDGE_RAMP) / PERIOD)
+    clocks = RAMP_VALID + RAMP_SETTLED
+    codes = measure.sample_codes(time, [wave["code0"], wave["code1"], wave["code2"]],
+                                 first_edge, PERIOD, clocks, vdd)
+    levels = measure.code_level(codes)
+    error = measure.startup_error_pct(levels, 0, RAMP_VALID, RAMP_VALID, RAMP_SETTLED)
+    print(f"ready_startup_error_pct = {error:.4f}")
+    print(f"mean_error_pct = {measure.mean_error_pct(levels, level, RAMP_VALID, RAMP_SETTLED):.4f}")
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 2 or sys.argv[1] not in ("tran", "sine"):
-        sys.exit("usage: dsm_post.py tran|sine")
+    if len(sys.argv) != 2 or sys.argv[1] not in ("tran", "sine", "ramp"):
+        sys.exit("usage: dsm_post.py tran|sine|ramp")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    {"tran": tran, "sine": sine}[sys.argv[1]](folder)
+    {"tran": tran, "sine": sine, "ramp": ramp}[sys.argv[1]](folder)

@@ -85,3 +85,36 @@ def sndr_db(levels, signal_bin, band_bins):
     if signal <= 0 or noise <= 0:
         raise ValueError("no signal or no noise in band")
     return float(10 * np.log10(signal / noise))
+
+
+def crossings(time, wave, level, rising):
+    """Times at which a wave crosses a level in one direction, linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float) - level
+    if time.size != wave.size or time.size < 2:
+        raise ValueError("time and wave differ in length or are too short")
+    if not np.all(np.isfinite(wave)):
+        raise ValueError("wave holds a value that is not finite")
+    before, after = wave[:-1], wave[1:]
+    if rising:
+        index = np.nonzero((before < 0) & (after >= 0))[0]
+    else:
+        index = np.nonzero((before > 0) & (after <= 0))[0]
+    share = before[index] / (before[index] - after[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def first_after(times, start, stop=np.inf):
+    """First of the times in [start, stop); a missing event is an error."""
+    times = np.asarray(times)
+    found = times[(times >= start) & (times < stop)]
+    if found.size == 0:
+        raise ValueError(f"no event between {start:.4g} and {stop:.4g} s")
+    return float(found[0])
+
+
+def last_within(times, start, stop):
+    """Last of the times in [start, stop), or None where there is none."""
+    times = np.asarray(times)
+    found = times[(times >= start) & (times < stop)]
+    return float(found[-1]) if found.size else None

@@ -19,7 +19,8 @@ xgt6 gate_t6 T6 VDD VSS sg13g2_buf_1
 * Sense the inputs
 ain [gate_clk gate_pd gate_bias_ok gate_t6 gate_t5 gate_t4 gate_t3 gate_t2 gate_t1 gate_t0]
 + [in_clk in_pd in_bias_ok in_t6 in_t5 in_t4 in_t3 in_t2 in_t1 in_t0] dsm_ctrl_in
-.model dsm_ctrl_in adc_bridge in_low=0.55 in_high=0.55 rise_delay=1p fall_delay=1p
+* Thresholds and levels follow the supply, as a kit gate's would.
+.model dsm_ctrl_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 
 * Run the RTL
 * Bits go in port order, most significant first. Internal node names must differ from the
@@ -32,7 +33,7 @@ artl [in_clk in_pd in_bias_ok in_t6 in_t5 in_t4 in_t3 in_t2 in_t1 in_t0]
 * Drive the kit buffers
 aout [rtl_d7 rtl_d6 rtl_d5 rtl_d4 rtl_d3 rtl_d2 rtl_d1 rtl_d0 rtl_code2 rtl_code1 rtl_code0 rtl_ready rtl_rsti]
 + [b7 b6 b5 b4 b3 b2 b1 b0 bcode2 bcode1 bcode0 bready brsti] dsm_ctrl_out
-.model dsm_ctrl_out dac_bridge out_low=0 out_high=1.2 out_undef=0.6 input_load=1f t_rise=50p t_fall=50p
+.model dsm_ctrl_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=50p t_fall=50p
 
 xd0 D0 b0 VDD VSS sg13g2_buf_1
 xd1 D1 b1 VDD VSS sg13g2_buf_1

@@ -4,8 +4,8 @@
 module dsm_ctrl_tb;
 
     localparam real PERIOD = 250.0;
-    localparam int RESET_CLOCKS = 24;
-    localparam int READY_CLOCKS = 64;
+    localparam int RESET_CLOCKS = 8;
+    localparam int READY_CLOCKS = 36;
 
     logic clk = 1'b0;
     logic pd;
@@ -43,9 +43,10 @@ module dsm_ctrl_tb;
         return total;
     endfunction
 
-    function automatic logic [7:0] selection(int start, int ones);
+    // Units from the pointer on take the code's bits in order
+    function automatic logic [7:0] selection(int start, logic [6:0] code_bits);
         logic [7:0] result = 8'd0;
-        for (int i = 0; i < ones; i++) result[(start + i) % 8] = 1'b1;
+        for (int i = 0; i < 7; i++) result[(start + i) % 8] = code_bits[i];
         return result;
     endfunction
 
@@ -91,8 +92,10 @@ module dsm_ctrl_tb;
         check_known(where);
         checks++;
         in_reset = clocks < 0;
-        if (dwa !== selection(pointer, count_ones(therm)))
-            fail({where, " dwa"}, dwa, selection(pointer, count_ones(therm)));
+        if (dwa !== selection(pointer, therm))
+            fail({where, " dwa"}, dwa, selection(pointer, therm));
+        if ($countones(dwa) != count_ones(therm))
+            fail({where, " units selected"}, $countones(dwa), count_ones(therm));
         if (code !== 3'(expected_code)) fail({where, " code"}, code, expected_code);
         if (dut.pointer !== 3'(pointer)) fail({where, " pointer"}, dut.pointer, pointer);
         if (rsti !== (in_reset || clocks < RESET_CLOCKS)) fail({where, " rsti"}, rsti, in_reset || clocks < RESET_CLOCKS);

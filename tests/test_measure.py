@@ -129,3 +129,43 @@ def test_garbled_wrdata_fails(tmp_path):
     path.write_text("garbage\n")
     with pytest.raises(ValueError):
         measure.read_wrdata(path, ["a"])
+
+
+def ramp_record(path, ready_clock, codes, vdd=1.2):
+    """A supply-ramp record: VDD reaches 90 % at 90 us, READY rises in ready_clock."""
+    period, first = 250e-9, 125e-9
+    time, rows = [], []
+    for n in range(ready_clock + len(codes) + 2):
+        for offset in (3e-9, period - 1e-9):
+            t = first + n * period + offset
+            code = codes[n - ready_clock] if ready_clock <= n < ready_clock + len(codes) else 0
+            bits = [vdd * ((code >> b) & 1) for b in range(3)]
+            ready = vdd if n >= ready_clock else 0.0
+            supply = min(vdd, vdd * t / 100e-6)
+            time.append(t)
+            rows.append(bits + [ready, 0.5, supply])
+    columns = []
+    for t, row in zip(time, rows):
+        columns.append(" ".join(f"{t:.12e} {value:.6e}" for value in row))
+    path.write_text("\n".join(columns) + "\n")
+
+
+def test_ramp_figures_known_answer(tmp_path, capsys):
+    from scripts import dsm_post
+    # 32 clocks at code 6 (level 5/7), then 100 at codes 5 and 6 alternating (mean level 4/7)
+    codes = [6] * 32 + [5, 6] * 50
+    ramp_record(tmp_path / "dsm_ramp.txt", 400, codes)
+    dsm_post.ramp(tmp_path)
+    out = capsys.readouterr().out
+    figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+    # READY crosses 1 ns after the edge at 125 ns + 400 clocks, VDD reaches 90 % at 90 us
+    assert float(figures["ready_after_supply_us"]) == pytest.approx(10.126, abs=0.001)
+    assert float(figures["ready_startup_error_pct"]) == pytest.approx(100 / 7, abs=0.01)
+    assert float(figures["mean_error_pct"]) == pytest.approx((4 / 7 - 0.5) * 100, abs=0.01)
+
+
+def test_ramp_without_ready_fails(tmp_path):
+    from scripts import dsm_post
+    ramp_record(tmp_path / "dsm_ramp.txt", 10_000, [])
+    with pytest.raises(ValueError):
+        dsm_post.ramp(tmp_path)

@@ -1,0 +1,54 @@
+Modulator from a slow supply ramp with PD low
+.include $ROOT/spice/integ1.spice
+.include $ROOT/spice/integ2.spice
+.include $ROOT/spice/quantizer.spice
+.include $ROOT/spice/dsm.spice
+.include $ROOT/spice/dsm_ctrl_cosim.spice
+
+* supply ramped over 100 us with PD low, so that the modulator starts on its own; the bench
+* references and the input are up within 200 ns
+vdd vdd 0 pwl(0 0 100u {vdd})
+vrefp0 refp0 0 pwl(0 0 200n 0.943)
+rrefp refp0 vrefp 10
+vrefn0 refn0 0 pwl(0 0 200n 0.257)
+rrefn refn0 vrefn 10
+vcm0 cm0 0 pwl(0 0 200n 0.6)
+rcm cm0 vcm 10
+
+* differential DC input at level x full scale, 1 kOhm per side
+vlevel lev 0 {level}
+vinp0 inp0 0 pwl(0 0 200n {0.6 + 0.3*level})
+rinp inp0 vinp 1k
+vinn0 inn0 0 pwl(0 0 200n {0.6 - 0.3*level})
+rinn inn0 vinn 1k
+
+* clock and power-down from kit buffers on the bench supply; PD stays low, and the clock runs
+* from 125 ns
+vddb vddb 0 pwl(0 0 200n {vdd})
+* The clock source has 0.2 ns edges, as an on-chip clock tree gives. With 2 ns edges the
+* bench's first buffer sat in its high-gain region for several solver steps at every edge,
+* and the transient stopped there with "timestep too small" (design failures, C1).
+vclk clk0 0 pulse(0 {vdd} 125n 0.2n 0.2n 124.8n 250n)
+xclkbuf clk clk0 vddb 0 sg13g2_buf_4
+vpd pd0 0 0
+xpdbuf pd pd0 vddb 0 sg13g2_buf_1
+
+xdut vdd 0 vinp vinn vrefp vrefn vcm clk pd code0 code1 code2 ready dsm
+
+* outputs load kit buffers
+xload0 out0 code0 vddb 0 sg13g2_buf_1
+xload1 out1 code1 vddb 0 sg13g2_buf_1
+xload2 out2 code2 vddb 0 sg13g2_buf_1
+xload3 out3 ready vddb 0 sg13g2_buf_1
+
+* Run at a relative tolerance of 5e-3: 20 clocks at tt took 168 s against 258 s at 1e-3.
+* Every event of the clock generator and the logic follows a CLK edge within a few ns, so the
+* step may grow to 2 ns in the quiet rest of each phase.
+.option reltol=5e-3
+.tran 1n 140u 0 2n
+.control
+save v(code0) v(code1) v(code2) v(ready) v(lev) v(vdd)
+run
+wrdata dsm_ramp.txt v(code0) v(code1) v(code2) v(ready) v(lev) v(vdd)
+.endc
+.end

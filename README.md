@@ -44,8 +44,8 @@ for `(2k - 7) / 7` of full scale, and full scale is 0.6 V differential peak.
 ## Results
 
 Every figure below comes from the schematic with estimated wire loads (no layout is drawn yet), in
-runs of `signoff run signoff/dsm.toml` or `signoff sim` on one bench. Each names its bench. Rows that
-are not met, and the reason, are listed in `signoff/pending`.
+runs of `signoff sim` on one bench or of `signoff run signoff/dsm.toml`. Each names its bench. Rows
+that are not met, and the reason, are listed in `signoff/pending`.
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
@@ -55,24 +55,45 @@ are not met, and the reason, are listed in `signoff/pending`.
 | First integrator common-mode phase margin (deg) | 118.7 | 114.0 | 120.9 | integ1_loop |
 | Second integrator phase margin, integrating / hold (deg) | 77.3 / 74.1 | 81.4 / 80.4 | 70.2 / 64.1 | integ2_loop |
 | Second integrator common-mode phase margin (deg) | 116.5 | 115.3 | 119.0 | integ2_loop |
-| Bias settling after a 1 us supply ramp (us) | 1.39 | 1.94 | 0.39 | bias_start |
+| Bias settling after a 1 us supply ramp (us) | 1.39 | 1.95 | 0.39 | bias_start |
+| BIAS_OK after the bias settles, 1 us ramp (us) | 0.83 | 2.50 | 0.18 | bias_start |
 | In-band input noise at 85 C, estimated from .noise (uV rms) | 48.5 | 46.1 | 51.1 | noise |
-| Power-down current at 85 C (uA) | 1.56 | 3.82 | 1.66 | dsm_pd |
+| Power-down current at 85 C (uA) | 0.344 | 0.069 | 1.724 | dsm_pd |
+| P1E ahead of P1 / P2E ahead of P2 (ns) | 0.50 / 0.53 | 0.69 / 0.76 | 0.40 / 0.42 | clk_gen |
+| Bootstraps off before the other phase, 1 to 2 / 2 to 1 (ns) | 0.82 / 0.88 | 1.21 / 1.19 | 0.67 / 0.68 | clk_gen |
+| P2D after the last DWA bit (ns) | 1.06 | 1.03 | 1.23 | clk_gen |
+| P2D falling after P2 (ns) | 0.18 | 0.29 | 0.13 | clk_gen |
+| First integrator drift, DAC held at code 0 / 7 (% FS a clock) | -0.073 / -0.125 | -0.062 / -0.124 | -0.093 / -0.126 | dac_drift |
 
-The whole modulator converts on transistors. In the clean-clone `signoff run` of the commit that
-gives the bench clock 0.2 ns edges (schematic), 5 of its 13 296-clock dsm_tran runs reached their
-last clock: tt at level 0 (start-up error 0.46 % FS, mean error 0.43 % FS, READY at clock 80,
-157 uW), tt at level -0.5 (0.29 % FS, 0.29 % FS, READY at clock 80, 155 uW), ss_cold at level -0.5
-(0.61 % FS, 0.29 % FS, READY at clock 90, 86 uW), ff_hot at level 0.5 (0.29 % FS, 0.29 % FS, READY
-at clock 74, 325 uW) and the second mismatch sample at tt, level 0.5 (0.75 % FS, 0.14 % FS). The
-power row is met. The other 8 runs, tt at level 0.5 among them, stopped with "timestep too small"
-where an RC delay of the clock generator trips, so the start-up, mean-error and mismatch rows are
-not judged at every corner and the typical-corner row misses its level 0.5. The same runs made by
-hand before it (`signoff sim`, one run each) gave the same figures and the same stop times. A
-stop comes when a Newton solve fails over the step that holds such a trip: ngspice 45 then
-restarts from the failed iterate, which the kit's OSDI models take without limiting, so every
-retry fails. The runs and settings tried are listed in the design failures. The whole `.ci/run`
-took 76 minutes of wall time on 8 cores.
+The integrator rows, the noise and the OTA gain come from the first cut's runs, and the bias,
+power-down, clock and drift rows from `signoff sim` runs of this design, one run each. In the
+clock bench the logic is its kit-cell netlist, so the DWA selection arrives with its own delay,
+and the input steps between -1 and +1 of full scale every clock, so that every DWA bit moves with
+at least half a step of comparator overdrive.
+
+The whole modulator converts on transistors at every corner. Each of the 13 runs of dsm_tran
+that `signoff run` makes reached its last clock (296) in `signoff sim` runs of this design, one run
+each (schematic, logic through d_cosim). Start-up error is the mean of clocks 64 to 95 against the
+mean of clocks 96 to 295, mean error that mean against the ideal level, and READY the first clock
+at which it is high.
+
+| Run | Start-up error (% FS) | Mean error (% FS) | READY (clock) | Power (uW) |
+|---|---|---|---|---|
+| tt, level -0.5 | 0.00 | 0.00 | 50 | 147.1 |
+| tt, level 0 | 0.14 | 0.14 | 50 | 147.8 |
+| tt, level 0.5 | 0.89 | 0.00 | 50 | 147.4 |
+| ss_cold, level -0.5 | 0.14 | 0.14 | 57 | 80.7 |
+| ss_cold, level 0 | 0.29 | 0.29 | 57 | 81.6 |
+| ss_cold, level 0.5 | 1.04 | 0.14 | 57 | 81.2 |
+| ff_hot, level -0.5 | 0.14 | 0.14 | 45 | 310.4 |
+| ff_hot, level 0 | 0.00 | 0.00 | 45 | 311.1 |
+| ff_hot, level 0.5 | 0.75 | 0.14 | 45 | 310.6 |
+| tt mismatch sample 1, level -0.5 | 0.89 | 0.00 | 49 | 140.6 |
+| tt mismatch sample 2, level -0.5 | 0.29 | 0.29 | 50 | 133.2 |
+| tt mismatch sample 1, level 0.5 | 0.75 | 0.14 | 49 | 140.9 |
+| tt mismatch sample 2, level 0.5 | 1.32 | 0.43 | 50 | 133.7 |
+
+The power row of the specification is judged at tt and level 0 (147.8 uW against 400 uW).
 
 ## Using it
 
@@ -81,7 +102,7 @@ Verilog, Yosys and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of `SI
 `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list in
 `signoff/pending`.
 
-Set up a fresh machine and run the whole modulator at the typical corner (about 40 CPU minutes):
+Set up a fresh machine and run the whole modulator at the typical corner (about 37 CPU minutes):
 
     bash .ci/run --setup && signoff sim signoff/dsm.toml dsm_tran --corner tt --at level=0
 
@@ -95,8 +116,10 @@ Run the tests (measurement code and the logic testbench):
 
 ## Simulation time
 
-The whole modulator was timed on one thread of this machine at a relative tolerance of 5e-3. A
-20-clock run at level 0 took 168 CPU seconds at tt (8.4 s a clock). A run of 4 idle and 20 running
-clocks at level 0.5 took 193 s at ss_cold and 228 s at ff_hot (about 8 and 9.5 s a clock). dsm_tran
-runs 296 clocks, about 40 CPU minutes a corner at that rate. The sine bench needs 576 clocks, about 80 CPU
-minutes a corner, so `make sine CORNER=tt` runs it outside CI.
+A whole-modulator run of 296 clocks (dsm_tran, one ngspice thread, relative tolerance 5e-3, steps
+of at most 2 ns) took 2,020 to 2,230 s with four to eight runs at once on this 8-core machine, about
+80,000 time points each. That is 7.4 s a clock at tt and 7.0 to 7.5 s at ss_cold, of which about
+145 steps a clock fall in the bursts after the two clock edges and 120 in the quiet rest of the
+phases. The 13 runs of `signoff run` need about 7.5 CPU hours, so they alone hold 8 cores for about
+an hour. The sine bench needs 576 clocks, about 70 CPU minutes a corner, so `make sine CORNER=tt`
+runs it outside CI, as `make ramp CORNER=tt` does with the start from a 100 us supply ramp.
