@@ -43,7 +43,10 @@ bench or run that covers it, and says so where that bench is not built yet.
      - BIAS_OK comes from the bias block once its current is within 5 % and the supply has headroom.
        The logic reset is PD or not BIAS_OK, released on a clock edge.
      - bias_start at 1 and 100 us ramps (bias_startup). The logic bench starts from random flop
-       states with BIAS_OK rising late. dsm_tran from supply ramps is not run yet.
+       states with BIAS_OK rising late. `make ramp` at tt, level 0.5 (100 us supply ramp with PD
+       low, schematic): READY rose 2.6 us before VDD reached 90 %, and the 32 clocks after it were
+       within 0.29 % FS of the next 100. The 1 us ramp and the ss_cold and ff_hot corners are not
+       run yet.
    * - R5
      - An ideal loop's 32-clock mean already differs from its settled value by up to 1.8 % FS.
      - costs margin on startup
@@ -144,8 +147,8 @@ a row, whether it is mended yet or not.
        rises 36 clocks after it. The BIAS_OK delay capacitor is 0.49 pF, which keeps BIAS_OK after
        the bias current settles at ff_hot (bias_start) and brings it within about 20 clocks of PD
        at ss_cold.
-     - startup at every corner and level. READY is printed by dsm_tran: clock 50 at tt and 57 at
-       ss_cold. The 100 us supply ramp with PD low is not run yet on the whole modulator.
+     - startup at every corner and level. READY is printed by dsm_tran: clock 45 at ff_hot, 50 at
+       tt and 57 at ss_cold. The 100 us supply ramp with PD low, once at tt (`make ramp`, R4).
    * - C7
      - clk_gen, ctrl_clk and quant are run by no row or target.
      - minor

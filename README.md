@@ -95,6 +95,10 @@ at which it is high.
 
 The power row of the specification is judged at tt and level 0 (147.8 uW against 400 uW).
 
+Started from a 100 us supply ramp with PD low (`make ramp CORNER=tt`, level 0.5, schematic), the
+modulator raised READY 2.6 us before VDD reached 90 % of its final value, and the mean of the 32
+clocks from READY lay within 0.29 % FS of the mean of the next 100 clocks.
+
 ## Using it
 
 You need `signoff`, the project's sign-off tool, on the PATH, with ngspice 45, xschem, Icarus
