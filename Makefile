@@ -4,13 +4,14 @@ PDK_ROOT ?= /opt/pdk
 KIT := $(PDK_ROOT)/ihp-sg13g2
 XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1'
+MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
-.PHONY: all cells logic test sine ramp clean
+.PHONY: all cells logic layout plots test sine ramp switches crossings clean
 
-all: cells logic
+all: cells logic layout
 
 logic: build/logic/dsm_ctrl.vvp build/logic/dsm_ctrl_cells.spice
 
@@ -21,6 +22,29 @@ build/cells/%.spice: cells/%.sch
 	@mkdir -p build/cells $(HOME)/.xschem
 	$(XSCHEM) -o build/cells -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
+
+layout: build/layout/array1.gds build/layout/ota1.gds
+
+# Draw the capacitor array in Magic
+build/layout/array1.gds: layout/array1.tcl layout/draw.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	$(MAGIC) layout/array1.tcl > build/layout/array1.log 2>&1 || { cat build/layout/array1.log; exit 1; }
+	@test -s $@ || { cat build/layout/array1.log; echo "no layout in $@"; exit 1; }
+
+# Draw the OTA and add the rhigh layers that Magic leaves out
+build/layout/ota1.gds: layout/ota1.tcl layout/draw.tcl layout/fix_rhigh.py
+	@mkdir -p build/layout
+	@rm -f $@
+	$(MAGIC) layout/ota1.tcl > build/layout/ota1.log 2>&1 || { cat build/layout/ota1.log; exit 1; }
+	@test -s $@ || { cat build/layout/ota1.log; echo "no layout in $@"; exit 1; }
+	python3 layout/fix_rhigh.py $@
+
+# Redraw the committed picture of the core
+plots: doc/integ1_layout.png
+
+doc/integ1_layout.png: build/layout/ota1.gds build/layout/array1.gds layout/plot_layout.py
+	python3 layout/plot_layout.py $@ build/layout/ota1.gds build/layout/array1.gds
 
 # Compile the control logic for d_cosim
 build/logic/dsm_ctrl.vvp: rtl/dsm_ctrl.sv
@@ -50,6 +74,17 @@ ramp: all
 	sed -e '/^# Own rows/,$$d' signoff/dsm.toml > build/long/dsm_long.toml
 	printf '[[bench]]\nname = "dsm_ramp"\ndeck = "benches/dsm_ramp.sp"\npost = "python3 scripts/dsm_post.py ramp"\nminutes = 120\n' >> build/long/dsm_long.toml
 	signoff sim build/long/dsm_long.toml dsm_ramp --corner $(CORNER) --at level=0.5
+
+# Sweep the on-resistance of every switch type at ss_cold, outside CI
+switches: all
+	@mkdir -p build/long
+	sed -e '/^# Own rows/,$$d' signoff/dsm.toml > build/long/dsm_switches.toml
+	printf '[[bench]]\nname = "switch_ron"\ndeck = "benches/switch_ron.sp"\n' >> build/long/dsm_switches.toml
+	signoff sim build/long/dsm_switches.toml switch_ron --corner ss_cold
+
+# Run each block's shortest bench at the crossings of the ranges, outside CI
+crossings: all
+	python3 scripts/crossings.py
 
 clean:
 	rm -rf build

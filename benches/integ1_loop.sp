@@ -20,7 +20,7 @@ r2c O2P VCMI 1meg
 r2d O2N VCMI 1meg
 * the summer sees I1 in phase 1. Its seven comparators are replaced by their gate load, 35 fF a
 * side, because their latches made the operating point of this deck fail.
-xsum VDD 0 INP INN CM VCMI LP LN VCMI VCMI GSP GSN 0 P1 P2 P2E SUMP SUMN summer
+xsum VDD 0 INP INN CM VCMI LP LN VCMI VCMI GSP GSN GSV P1 P2 P2E SUMP SUMN summer
 xgatep SUMP 0 cparasitic c=35f
 xgaten SUMN 0 cparasitic c=35f
 * bench references and input at the common mode
@@ -31,12 +31,18 @@ rip INP CM 1k
 rin INN CM 1k
 egsp GSP 0 P1 0 1.5
 egsn GSN 0 P1 0 1.5
+egsv GSV 0 P2 0 1.5
 * DC paths only: virtual grounds and the CMFB node hold no charge in an operating point.
 * 10 Mohm keeps junction leakage at 85 C to millivolts (1 Gohm let it float the virtual grounds
 * by volts, and the operating point failed); its pole near 23 kHz is far below crossover.
 rdcp VGP VCMI 10meg
 rdcn VGN VCMI 10meg
-bfix cmfix 0 v = v(IB1) + 10*((v(OP)+v(ON))/2 - v(VCMI))
+* The summer's top plates float in phase 1, and a floating node fails the direct operating point.
+rsump SUMP VCMI 10meg
+rsumn SUMN VCMI 10meg
+* The fixture is clamped to the supply. Unclamped, Newton found a false solution with CMG far
+* above VDD, passed into IB by the CMFB switch whose gate was then below its source.
+bfix cmfix 0 v = min(max(v(IB1) + 10*((v(OP)+v(ON))/2 - v(VCMI)), 0), v(VDD))
 lfix cmfix CMG 1e9
 .ends rig
 

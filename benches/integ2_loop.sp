@@ -12,7 +12,7 @@ xota VDD 0 PD VGN VGP OP ON IB2 VCMI P1 P2 P1B P2B CMS CMG ota2
 * the first integrator's output is a low-impedance source at VCMI
 xarray VDD 0 VCMI VCMI VCMI P1 P2 P2E 0 VGP VGN LP LN array2
 * summer and quantizer see I2 in phase 1
-xsum VDD 0 INP INN CM VCMI VCMI VCMI LP LN GSP GSN 0 P1 P2 P2E SUMP SUMN summer
+xsum VDD 0 INP INN CM VCMI VCMI VCMI LP LN GSP GSN GSV P1 P2 P2E SUMP SUMN summer
 * comparators held in power-down: their gates load the summer, and their latches hold no
 * metastable state in the operating point
 xquant VDD 0 VDD 0 SUMP SUMN REFP REFN T0 T1 T2 T3 T4 T5 T6 quantizer
@@ -24,10 +24,17 @@ rip INP CM 1k
 rin INN CM 1k
 egsp GSP 0 P1 0 1.5
 egsn GSN 0 P1 0 1.5
-* DC paths only: virtual grounds and the CMFB node hold no charge in an operating point
-rdcp VGP VCMI 1g
-rdcn VGN VCMI 1g
-bfix cmfix 0 v = v(IB2) + 10*((v(OP)+v(ON))/2 - v(VCMI))
+egsv GSV 0 P2 0 1.5
+* DC paths only: virtual grounds and the CMFB node hold no charge in an operating point.
+* 10 Mohm keeps junction leakage at 85 C to millivolts, as in the first integrator's bench.
+rdcp VGP VCMI 10meg
+rdcn VGN VCMI 10meg
+* The summer's top plates float in phase 1, and a floating node fails the direct operating point.
+rsump SUMP VCMI 10meg
+rsumn SUMN VCMI 10meg
+* The fixture is clamped to the supply. Unclamped, Newton found a false solution with CMG far
+* above VDD, passed into IB by the CMFB switch whose gate was then below its source.
+bfix cmfix 0 v = min(max(v(IB2) + 10*((v(OP)+v(ON))/2 - v(VCMI)), 0), v(VDD))
 lfix cmfix CMG 1e9
 .ends rig
 

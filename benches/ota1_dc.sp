@@ -12,10 +12,12 @@ vpd pd 0 0
 xbias vdd 0 pd vcmi ibota1 ibota2 bias_ok bias
 vib2 ibota2 vdd 0
 
-* clocks held low, every CMFB switch open
-vp1 p1 0 0
+* phase 1 held
+* The CMFB refresh capacitors sit on their references. With every switch open their plates
+* float, and the operating point fails to the transient fallback.
+vp1 p1 0 {vdd}
 vp2 p2 0 0
-vp1b p1b 0 {vdd}
+vp1b p1b 0 0
 vp2b p2b 0 {vdd}
 
 * amplifier
@@ -23,7 +25,8 @@ xota vdd_ota 0 pd inp inn outp outn ibota1 vcmi p1 p2 p1b p2b cmg cmg ota1
 
 * Hold the SC CMFB's DC state through 10 MOhm, so that AC analysis has an operating point.
 * The path is open above 50 kHz, and the gain of 10 overrides switch leakage on CMG.
-bcmfb cmref 0 v = v(ibota1) + 10 * ((v(outp) + v(outn)) / 2 - v(vcmi))
+* clamped to the supply, so that no operating point can hold CMG outside it
+bcmfb cmref 0 v = min(max(v(ibota1) + 10 * ((v(outp) + v(outn)) / 2 - v(vcmi)), 0), v(vdd))
 rcmfb cmref cmg 10meg
 
 * loop broken at the inputs by differential voltage injection

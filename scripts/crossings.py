@@ -1,0 +1,113 @@
+#!/usr/bin/env python3
+# Block benches at the crossings
+#
+# Runs each block's shortest bench at the corners that the specification's ranges allow beyond
+# the three of the sign-off (process against supply and temperature, passives against
+# transistors), and writes the rows that they judge to build/crossings/crossings.csv.
+# Outside CI: `make crossings`.
+
+import argparse
+import csv
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+OUT = ROOT / "build" / "crossings"
+
+# name, process, supply, temperature, resistors, capacitors
+CROSSINGS = [
+    ("ss_cold", "ss", 1.08, -20, "wcs", "wcs"),
+    ("ss_hot_low", "ss", 1.08, 85, "wcs", "wcs"),
+    ("ff_hot_low", "ff", 1.08, 85, "bcs", "bcs"),
+    ("ff_cold_high", "ff", 1.32, -20, "bcs", "bcs"),
+    ("fs_cold_low", "fs", 1.08, -20, None, None),
+    ("fs_hot_high", "fs", 1.32, 85, None, None),
+    ("sf_cold_low", "sf", 1.08, -20, None, None),
+    ("sf_hot_high", "sf", 1.32, 85, None, None),
+    ("ss_cold_rc_bcs", "ss", 1.08, -20, "bcs", "bcs"),
+    ("ff_hot_rc_wcs", "ff", 1.32, 85, "wcs", "wcs"),
+]
+
+# block, its shortest bench
+BENCHES = [
+    ("ota1", "ota1_dc"),
+    ("array1 and ota1", "integ1_loop"),
+    ("array2 and ota2", "integ2_loop"),
+    ("bias", "bias_start"),
+    ("summer, comparator, ladder", "quant"),
+    ("clkgen and bootstraps", "clk_gen"),
+    ("dacdrive", "dac_drift"),
+    ("whole modulator in power-down", "dsm_pd"),
+]
+
+
+def write_config(path, base):
+    """Append the crossing corners to a copy of the configuration."""
+    text = base.read_text()
+    for name, process, vdd, temp, res, cap in CROSSINGS:
+        if name == "ss_cold":
+            continue
+        text += f'\n[[corner]]\nname = "{name}"\nprocess = "{process}"\nvdd = {vdd}\ntemp = {temp}\n'
+        if res:
+            text += f'res = "{res}"\ncap = "{cap}"\nhbt = "{res}"\n'
+    path.write_text(text)
+
+
+def run_one(config, bench, corner):
+    """Run one bench at one corner in its own folder and return its judged rows."""
+    folder = OUT / bench / corner
+    command = ["signoff", "sim", str(config), bench, "--corner", corner, "--out", str(folder)]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (OUT / bench).mkdir(parents=True, exist_ok=True)
+    (OUT / bench / f"{corner}.log").write_text(result.stdout + result.stderr)
+    values = folder / "spec" / "values.csv"
+    if not values.exists():
+        return [(bench, corner, "run", "failed", "", f"no values.csv, exit {result.returncode}", "failed")]
+    rows = []
+    with values.open() as handle:
+        for row in csv.DictReader(handle):
+            rows.append((bench, corner, row["row"], row["value"], row["unit"], row["where"]))
+    if not rows:
+        return [(bench, corner, "run", "failed", "", "no row judged", "failed")]
+    lines = result.stdout.splitlines()
+    judged = []
+    for row in rows:
+        missed = [line for line in lines if line.startswith(f"row {row[2]},") and "missed" in line]
+        judged.append(row + ("; ".join(missed),))
+    return judged
+
+
+def main():
+    parser = argparse.ArgumentParser(description="run the block benches at the crossings")
+    parser.add_argument("--jobs", type=int, default=2, help="simulations at once")
+    parser.add_argument("--bench", action="append", help="only these benches")
+    args = parser.parse_args()
+
+    OUT.mkdir(parents=True, exist_ok=True)
+    config = OUT / "dsm_cross.toml"
+    write_config(config, ROOT / "signoff" / "dsm.toml")
+    benches = [b for _, b in BENCHES if not args.bench or b in args.bench]
+    jobs = [(bench, name) for bench in benches for name, *_ in CROSSINGS]
+    print(f"running {len(jobs)} bench runs, {args.jobs} at once")
+
+    results = []
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        for rows in pool.map(lambda job: run_one(config, *job), jobs):
+            for row in rows:
+                print(f"{row[0]:12s} {row[1]:15s} {row[2]:24s} {row[3]} {row[4]}")
+            results.extend(rows)
+
+    # write the table
+    with (OUT / "crossings.csv").open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["bench", "corner", "row", "value", "unit", "where", "missed"])
+        writer.writerows(results)
+    failed = [r for r in results if r[3] == "failed" or r[6]]
+    print(f"{len(results)} rows, {len(failed)} missed or failed")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
