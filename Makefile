@@ -9,7 +9,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magic
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
-.PHONY: all cells logic layout plots test sine ramp switches crossings clean
+.PHONY: all cells logic layout plots test sine ramp switches step crossings clean
 
 all: cells logic layout
 
@@ -81,6 +81,13 @@ switches: all
 	sed -e '/^# Own rows/,$$d' signoff/dsm.toml > build/long/dsm_switches.toml
 	printf '[[bench]]\nname = "switch_ron"\ndeck = "benches/switch_ron.sp"\n' >> build/long/dsm_switches.toml
 	signoff sim build/long/dsm_switches.toml switch_ron --corner ss_cold
+
+# Step the first integrator by 2 LSB at ss_cold, outside CI
+step: all
+	@mkdir -p build/long
+	sed -e '/^# Own rows/,$$d' signoff/dsm.toml > build/long/dsm_step.toml
+	printf '[[bench]]\nname = "integ1_step"\ndeck = "benches/integ1_step.sp"\npost = "python3 scripts/step_post.py"\n' >> build/long/dsm_step.toml
+	signoff sim build/long/dsm_step.toml integ1_step --corner ss_cold --at code=0,7 --at lsb=2
 
 # Run each block's shortest bench at the crossings of the ranges, outside CI
 crossings: all

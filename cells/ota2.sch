@@ -40,66 +40,66 @@ C {lab_pin.sym} 1980 0 0 0 {name=l22 lab=INN}
 C {lab_pin.sym} 2020 30 0 0 {name=l23 lab=AN}
 C {lab_pin.sym} 2020 0 0 0 {name=l24 lab=TAIL}
 T {input pair: gm/Id near 18, large area against flicker noise and offset} 1940 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=MDP l=3u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=MDP l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 -30 0 0 {name=l25 lab=AP}
 C {lab_pin.sym} 2380 0 0 0 {name=l26 lab=AP}
 C {lab_pin.sym} 2420 30 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 2420 0 0 0 {name=l28 lab=VSS}
-T {diode load, long so that its gm stays low against the input pair} 2340 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 0 0 0 {name=MXP l=3u w=0.64u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {diode load, sets the first-stage common mode} 2340 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 0 0 0 {name=MXP l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 -30 0 0 {name=l29 lab=AP}
 C {lab_pin.sym} 2780 0 0 0 {name=l30 lab=AN}
 C {lab_pin.sym} 2820 30 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 2820 0 0 0 {name=l32 lab=VSS}
-T {cross load at 0.85 of the diode, so the DM load conductance stays positive} 2740 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MDN l=3u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cross load equal to the diode: DM load is gds alone, CM load is two diodes} 2740 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MDN l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l33 lab=AN}
 C {lab_pin.sym} -20 400 0 0 {name=l34 lab=AN}
 C {lab_pin.sym} 20 430 0 0 {name=l35 lab=VSS}
 C {lab_pin.sym} 20 400 0 0 {name=l36 lab=VSS}
-T {diode load, long so that its gm stays low against the input pair} -60 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=MXN l=3u w=0.64u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {diode load, sets the first-stage common mode} -60 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=MXN l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 370 0 0 {name=l37 lab=AN}
 C {lab_pin.sym} 380 400 0 0 {name=l38 lab=AP}
 C {lab_pin.sym} 420 430 0 0 {name=l39 lab=VSS}
 C {lab_pin.sym} 420 400 0 0 {name=l40 lab=VSS}
-T {cross load at 0.85 of the diode, so the DM load conductance stays positive} 340 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=M6P l=3u w=2.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cross load equal to the diode: DM load is gds alone, CM load is two diodes} 340 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=M6P l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 370 0 0 {name=l41 lab=OUTP}
 C {lab_pin.sym} 780 400 0 0 {name=l42 lab=AP}
 C {lab_pin.sym} 820 430 0 0 {name=l43 lab=VSS}
 C {lab_pin.sym} 820 400 0 0 {name=l44 lab=VSS}
-T {second stage: mirrors diode and cross load, current matched to the CMFB load} 740 470 0 0 0.2 0.2 {}
+T {second stage: mirrors the first-stage load} 740 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 400 0 0 {name=M7P l=1u w=4u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 370 0 0 {name=l45 lab=VDD}
 C {lab_pin.sym} 1180 400 0 0 {name=l46 lab=CMG}
 C {lab_pin.sym} 1220 430 0 0 {name=l47 lab=OUTP}
 C {lab_pin.sym} 1220 400 0 0 {name=l48 lab=VDD}
 T {CMFB-controlled load, same unit as the IB diode} 1140 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=M6N l=3u w=2.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=M6N l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 370 0 0 {name=l49 lab=OUTN}
 C {lab_pin.sym} 1580 400 0 0 {name=l50 lab=AN}
 C {lab_pin.sym} 1620 430 0 0 {name=l51 lab=VSS}
 C {lab_pin.sym} 1620 400 0 0 {name=l52 lab=VSS}
-T {second stage: mirrors diode and cross load, current matched to the CMFB load} 1540 470 0 0 0.2 0.2 {}
+T {second stage: mirrors the first-stage load} 1540 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 400 0 0 {name=M7N l=1u w=4u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 370 0 0 {name=l53 lab=VDD}
 C {lab_pin.sym} 1980 400 0 0 {name=l54 lab=CMG}
 C {lab_pin.sym} 2020 430 0 0 {name=l55 lab=OUTN}
 C {lab_pin.sym} 2020 400 0 0 {name=l56 lab=VDD}
 T {CMFB-controlled load, same unit as the IB diode} 1940 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 2400 400 0 0 {name=RZP w=1e-6 l=18e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2400 400 0 0 {name=RZP w=1e-6 l=6e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 370 0 0 {name=l57 lab=AP}
 C {lab_pin.sym} 2400 430 0 0 {name=l58 lab=ZP}
-T {nulling resistor of rhigh, about 3/gm of the second stage: LHP zero near its pole} 2340 470 0 0 0.2 0.2 {}
+T {nulling resistor of rhigh, tracks 1/gm of the second stage} 2340 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2800 400 0 0 {name=CCP model=cap_cmim w=17e-6 l=17e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2800 370 0 0 {name=l59 lab=ZP}
 C {lab_pin.sym} 2800 430 0 0 {name=l60 lab=OUTP}
 T {Miller capacitor sets the GBW} 2740 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 0 800 0 0 {name=RZN w=1e-6 l=18e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 800 0 0 {name=RZN w=1e-6 l=6e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 770 0 0 {name=l61 lab=AN}
 C {lab_pin.sym} 0 830 0 0 {name=l62 lab=ZN}
-T {nulling resistor of rhigh, about 3/gm of the second stage: LHP zero near its pole} -60 870 0 0 0.2 0.2 {}
+T {nulling resistor of rhigh, tracks 1/gm of the second stage} -60 870 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 800 0 0 {name=CCN model=cap_cmim w=17e-6 l=17e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 770 0 0 {name=l63 lab=ZN}
 C {lab_pin.sym} 400 830 0 0 {name=l64 lab=OUTN}
@@ -124,30 +124,30 @@ C {lab_pin.sym} 1980 800 0 0 {name=l74 lab=P2}
 C {lab_pin.sym} 2020 830 0 0 {name=l75 lab=OUTP}
 C {lab_pin.sym} 2020 800 0 0 {name=l76 lab=VSS}
 T {NMOS switch near VCMI} 1940 870 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 800 0 0 {name=MSB1P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 800 0 0 {name=MSB1P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 770 0 0 {name=l77 lab=SBP}
 C {lab_pin.sym} 2380 800 0 0 {name=l78 lab=P1}
 C {lab_pin.sym} 2420 830 0 0 {name=l79 lab=IB}
 C {lab_pin.sym} 2420 800 0 0 {name=l80 lab=VSS}
-T {transmission gate near VDD - 0.5 V, wide for 30 time constants a phase at ss_cold} 2340 870 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 800 0 0 {name=MSB1PP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {transmission gate near VDD - 0.5 V} 2340 870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 800 0 0 {name=MSB1PP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 770 0 0 {name=l81 lab=SBP}
 C {lab_pin.sym} 2780 800 0 0 {name=l82 lab=P1B}
 C {lab_pin.sym} 2820 830 0 0 {name=l83 lab=IB}
 C {lab_pin.sym} 2820 800 0 0 {name=l84 lab=VDD}
-T {transmission gate near VDD - 0.5 V, wide for 30 time constants a phase at ss_cold} 2740 870 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MSB2P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {transmission gate near VDD - 0.5 V} 2740 870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MSB2P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l85 lab=SBP}
 C {lab_pin.sym} -20 1200 0 0 {name=l86 lab=P2}
 C {lab_pin.sym} 20 1230 0 0 {name=l87 lab=CMS}
 C {lab_pin.sym} 20 1200 0 0 {name=l88 lab=VSS}
-T {transmission gate near VDD - 0.5 V, wide for 30 time constants a phase at ss_cold} -60 1270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1200 0 0 {name=MSB2PP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {transmission gate near VDD - 0.5 V} -60 1270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1200 0 0 {name=MSB2PP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 1170 0 0 {name=l89 lab=SBP}
 C {lab_pin.sym} 380 1200 0 0 {name=l90 lab=P2B}
 C {lab_pin.sym} 420 1230 0 0 {name=l91 lab=CMS}
 C {lab_pin.sym} 420 1200 0 0 {name=l92 lab=VDD}
-T {transmission gate near VDD - 0.5 V, wide for 30 time constants a phase at ss_cold} 340 1270 0 0 0.2 0.2 {}
+T {transmission gate near VDD - 0.5 V} 340 1270 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 1200 0 0 {name=CFN model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 1170 0 0 {name=l93 lab=CMS}
 C {lab_pin.sym} 800 1230 0 0 {name=l94 lab=OUTN}
@@ -168,30 +168,30 @@ C {lab_pin.sym} 1980 1200 0 0 {name=l102 lab=P2}
 C {lab_pin.sym} 2020 1230 0 0 {name=l103 lab=OUTN}
 C {lab_pin.sym} 2020 1200 0 0 {name=l104 lab=VSS}
 T {NMOS switch near VCMI} 1940 1270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1200 0 0 {name=MSB1N l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1200 0 0 {name=MSB1N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 1170 0 0 {name=l105 lab=SBN}
 C {lab_pin.sym} 2380 1200 0 0 {name=l106 lab=P1}
 C {lab_pin.sym} 2420 1230 0 0 {name=l107 lab=IB}
 C {lab_pin.sym} 2420 1200 0 0 {name=l108 lab=VSS}
-T {transmission gate near VDD - 0.5 V, wide for 30 time constants a phase at ss_cold} 2340 1270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1200 0 0 {name=MSB1PN l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {transmission gate near VDD - 0.5 V} 2340 1270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1200 0 0 {name=MSB1PN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 1170 0 0 {name=l109 lab=SBN}
 C {lab_pin.sym} 2780 1200 0 0 {name=l110 lab=P1B}
 C {lab_pin.sym} 2820 1230 0 0 {name=l111 lab=IB}
 C {lab_pin.sym} 2820 1200 0 0 {name=l112 lab=VDD}
-T {transmission gate near VDD - 0.5 V, wide for 30 time constants a phase at ss_cold} 2740 1270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=MSB2N l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {transmission gate near VDD - 0.5 V} 2740 1270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=MSB2N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 0 {name=l113 lab=SBN}
 C {lab_pin.sym} -20 1600 0 0 {name=l114 lab=P2}
 C {lab_pin.sym} 20 1630 0 0 {name=l115 lab=CMS}
 C {lab_pin.sym} 20 1600 0 0 {name=l116 lab=VSS}
-T {transmission gate near VDD - 0.5 V, wide for 30 time constants a phase at ss_cold} -60 1670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1600 0 0 {name=MSB2PN l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {transmission gate near VDD - 0.5 V} -60 1670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1600 0 0 {name=MSB2PN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 1570 0 0 {name=l117 lab=SBN}
 C {lab_pin.sym} 380 1600 0 0 {name=l118 lab=P2B}
 C {lab_pin.sym} 420 1630 0 0 {name=l119 lab=CMS}
 C {lab_pin.sym} 420 1600 0 0 {name=l120 lab=VDD}
-T {transmission gate near VDD - 0.5 V, wide for 30 time constants a phase at ss_cold} 340 1670 0 0 0.2 0.2 {}
+T {transmission gate near VDD - 0.5 V} 340 1670 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 1600 0 0 {name=MPIB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 1570 0 0 {name=l121 lab=VDD}
 C {lab_pin.sym} 780 1600 0 0 {name=l122 lab=PDB}

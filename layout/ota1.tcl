@@ -10,18 +10,18 @@ set tail_m 4
 set pair_w 24.0
 set pair_l 0.6
 set pair_ng 4
-set diode_w 1.5
-set cross_w 1.28
-set load_l 3.0
-set out_n_w 10.4
-set out_n_ng 2
+set diode_w 5.0
+set cross_w 5.0
+set load_l 2.0
+set out_n_w 32.0
+set out_n_ng 4
 set out_p_w 4.0
 set out_p_m 8
 set sense_switch_w 0.3
-set refresh_switch_w 1.0
+set refresh_switch_w 0.3
 set park_w 0.3
 set zero_w 1.0
-set zero_l 10.8
+set zero_l 3.6
 set miller_w 19.0
 set sense_cap_w 6.3
 set refresh_cap_w 4.5
@@ -84,14 +84,18 @@ foreach device [list \
     lappend row_c [list $name $kind [set $w] [set $l] $d $g $s]
 }
 lappend row_c [list RZP rhigh $zero_w $zero_l AP ZP VSS]
-lappend row_c [list M6P nmos $out_f $load_l OUTP AP VSS]
-lappend row_c [list M6N nmos $out_f $load_l OUTN AN VSS]
+for {set i 0} {$i < $out_n_ng / 2} {incr i} {
+    lappend row_c [list M6P nmos $out_f $load_l OUTP AP VSS]
+    lappend row_c [list M6N nmos $out_f $load_l OUTN AN VSS]
+}
 lappend row_c [list MXP nmos $cross_w $load_l AP AN VSS]
 lappend row_c [list MDP nmos $diode_w $load_l AP AP VSS]
 lappend row_c [list MDN nmos $diode_w $load_l AN AN VSS]
 lappend row_c [list MXN nmos $cross_w $load_l AN AP VSS]
-lappend row_c [list M6N nmos $out_f $load_l OUTN AN VSS]
-lappend row_c [list M6P nmos $out_f $load_l OUTP AP VSS]
+for {set i 0} {$i < $out_n_ng / 2} {incr i} {
+    lappend row_c [list M6N nmos $out_f $load_l OUTN AN VSS]
+    lappend row_c [list M6P nmos $out_f $load_l OUTP AP VSS]
+}
 lappend row_c [list RZN rhigh $zero_w $zero_l AN ZN VSS]
 foreach device [list \
         {MSB2N nmos refresh_switch_w short_l SBN P2 CMS} \

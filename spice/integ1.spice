@@ -8,4 +8,7 @@ xarray VDD VSS VINP VINN VREFP VREFN VCMI GSP GSN P1 P1B P1E P2 P2D P2DB RSTI
 + VGP VGN OUTP OUTN array1
 * the P-side array feeds the inverting input, whose output is OUTP
 xota VDD VSS PD VGN VGP OUTP OUTN IB VCMI P1 P2 P1B P2B CM CM ota1
+* estimated output wires to the second integrator and the summer
+xcwp OUTP VSS cparasitic C=20f
+xcwn OUTN VSS cparasitic C=20f
 .ends integ1
