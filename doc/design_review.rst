@@ -28,8 +28,9 @@ bench or run that covers it, and says so where that bench is not built yet.
      - The OTAs work at VCMI (0.24 to 0.41 V from the bias block) with NMOS top-plate switches.
        The input and VCM switches are bootstrapped. VREFP is passed by PMOS and VREFN by NMOS.
        Resets short outputs together and virtual grounds together.
-     - dsm_tran at ss_cold at every level. The switch on-resistance sweep from 0.2 to 1.0 V at
-       ss_cold is not run yet.
+     - dsm_tran at ss_cold at every level. switch_ron (`make switches`) sweeps every switch type
+       from 0.2 to 1.0 V at ss_cold and prints its worst on-resistance over the levels it passes
+       (README, Switches).
    * - R3
      - Power-down current with CLK running at ff_hot: flops in reset still take clock energy.
      - blocks pd_current
@@ -118,13 +119,14 @@ a row, whether it is mended yet or not.
    * - C2
      - The AC benches reach their operating point only by the transient fallback, and integ1_loop
        finds none at 85 C.
-     - blocks integ1 rows at ff_hot
-     - Partly mended. The first integrator's loop deck ties its virtual grounds through 10 Mohm
-       instead of 1 Gohm, so leakage at 85 C moves them by millivolts, and its operating point now
-       converges directly at ff_hot. At tt and ss_cold it still converges through the fallback,
-       and the OTA's first-stage load is not changed yet.
-     - integ1_loop at every corner prints its figures. No-fallback at every corner is not shown
-       yet.
+     - blocks the integ1 rows (integ1_loop found none at tt once the bias clamp of D1 was added)
+     - Mended in the benches, which left plates floating. The loop decks hold their virtual grounds
+       and the summer's top plates through 10 Mohm, drive GSV, and clamp the CMFB fixture to the
+       supply, and ota1_dc holds phase 1. The first-stage load is unchanged: an OTA with the
+       cross-coupled pair at 0.85 of the diode met the block rows but stuck the modulator at code 0
+       at ss_cold, level -0.5 (design failures, Bias and OTAs).
+     - ota1_dc, integ1_loop and integ2_loop at tt, ss_cold and ff_hot, with no fallback note in
+       signoff's report.
    * - C3
      - Power-down current of 3.82 uA at ss, 1.08 V, 85 C.
      - blocks pd_current
@@ -133,13 +135,20 @@ a row, whether it is mended yet or not.
    * - C4
      - Comparator offset sigma of 11 mV and 20 % threshold drift over corners.
      - costs margin on the model's SNDR
-     - Not mended yet.
-     - The quantizer bench with mismatch samples and a row of the project's own, not built yet.
+     - Not mended. A first attempt (identical pairs, threshold nodes reset to VCMI) tracked the
+       common mode but kicked the summer node by 300 to 435 mV and missed a quarter-step threshold
+       error, so it was not landed. A second attempt with a preamplifier ahead of each latch cut the
+       kick to 8 to 16 mV and met a quarter step at tt, ss_cold and two mismatch samples, but missed
+       at ff_hot (9.6 % FS), so it was not landed either (design failures, Quantizer). The landed
+       thresholds are about 1.5 times too wide at tt against the real VCMI.
+     - The quantizer bench with mismatch samples and its own row, not landed yet.
    * - C5
      - OTA1 slew of 9.3 V/us at ss_cold against 10 V/us.
      - may cost settling
-     - Not mended yet.
-     - An integrator transient at ss_cold with the largest step, not built yet.
+     - Not mended. The largest step of the stable loop (2 LSB) leaves 0.41 % of the step at the end
+       of its phase at ss_cold (code 7, 8.3 V/us), a small linear gain error of the first integrator.
+       The faster OTA of the C2 attempt settled to 0.08 % but failed the modulator at ss_cold.
+     - integ1_step at ss_cold, DAC at codes 0 and 7 (`make step`, schematic). No row yet.
    * - C6
      - The loop is released 24 clocks after BIAS_OK, and READY rose at clock 80.
      - costs margin on startup
@@ -177,7 +186,8 @@ a row, whether it is mended yet or not.
      - About 4.5 s of CPU a clock at tt.
      - costs the CI aim
      - Not mended. The step may grow to 2 ns between bursts, but each clock still takes about 266
-       steps, 145 of them in the bursts after the two edges.
+       steps, 145 of them in the bursts after the two edges. The clean-clone CI run took 71 minutes
+       on 8 cores against the 60-minute aim.
      - The README benchmark.
 
 Review of the second landing
@@ -206,14 +216,16 @@ transient stop followed into ngspice's source. D2 and D3 belong to the corners w
      - The CMFB transmission gates of ota1 and ota2 pass levels near VDD - 0.5 V, inside the band
        where neither device of a plain gate is on at ss_cold.
      - may block CMFB settling at ss_cold
-     - Not mended yet.
-     - The on-resistance sweep at ss_cold, not run yet.
+     - Not mended. The 0.3 um gates pass IB and CMS at 654 to 683 kOhm at ss_cold, about six time
+       constants a phase. Gates of 1 um (ota1) and 0.6 um (ota2) give 114 to 134 kOhm and were part
+       of the OTA attempt under C2, so they wait for it.
+     - switch_ron at ss_cold (`make switches`, README, Switches).
    * - D3
      - The comparator's signal and threshold pairs differ in size and body, and each LATCH edge
        kicks the floating summer node.
      - costs margin on the model's SNDR
-     - Not mended yet.
-     - The quantizer bench with mismatch samples and its own row, not built yet.
+     - Not mended. See C4.
+     - The quantizer bench with mismatch samples and its own row, not landed yet.
    * - D4
      - The d_cosim output bridges drive 1.2 V at every corner, and the input thresholds are fixed
        at 0.55 V.

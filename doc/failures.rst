@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first cut was designed, with its cause and the fix.
+Each entry is a failure met while the modulator was designed, with its cause and the fix, or why it is still open.
 
 Bias and OTAs
 -------------
@@ -19,11 +19,35 @@ Bias and OTAs
   It is now a 6/6 unit.
 - The slew rate at ss_cold is 9.3 V/us against 10 V/us per side, because the ss_cold bias is 0.57 of
   the typical one and the rising edge is set by the second-stage current. The current was moved to
-  the second stage. This is still open.
+  the second stage. The largest step that the stable loop makes (2 LSB, about 340 mV differential)
+  leaves 0.41 % of the step at the end of its phase at ss_cold, with the DAC at code 7 (integ1_step,
+  `make step`, schematic, 8.3 V/us). A full-scale step against the opposite DAC end clips the
+  integrator, but the loop never makes it. This is still open.
 - AC benches of the OTA had no operating point, because the CMFB node and the virtual grounds hold only
   charge. The benches give them DC paths through 1 GOhm and a DC-only fixture behind a 1e9 H inductor.
   A first fixture from output to virtual ground latched both outputs at VDD, because it closed a
   positive common-mode loop through the input pair. The virtual grounds now go to VCMI.
+- The AC benches still reached their operating point only through ngspice's transient fallback, and
+  integ1_loop found none at tt once the bias block's DET clamp was added. The benches left plates
+  floating: ota1_dc held every switch open, so the CMFB refresh plates floated, and the loop decks
+  tied GSV to 0, so the summer's plates floated. ota1_dc now holds phase 1, the loop decks drive GSV
+  and hold the summer's top plates and the virtual grounds through 10 Mohm, and every AC bench
+  converges directly at tt, ss_cold and ff_hot.
+- integ2_loop found a false operating point at ss_cold and ff_hot, with CMG at 11 V and IB2 at 2.1 V,
+  because its unbounded CMFB fixture drove IB through a CMFB switch whose PMOS gate was then below its
+  source. The fixture is clamped to the supply.
+- An OTA with the first stage's cross-coupled NMOS at 0.85 of its diode (3 um loads, so that the
+  differential load conductance stays positive with mismatch), a smaller second stage, a nulling
+  resistor three times longer and CMFB gates of 1 um (ota1) and 0.6 um (ota2) met every block row
+  (OTA gain 51.5 dB or more, a 2 LSB step settled to 0.08 % at ss_cold). In the whole modulator at
+  ss_cold the output stuck at code 0 from the start at level -0.5 (mean error 50 % FS, 52 uW against
+  81 uW) and missed by 15 % FS at level 0.5, in the clean-clone run of that design, while tt and
+  ff_hot converted. The cross-coupled loads run in weak inversion there, where a large imbalance can
+  make them latch. The design went back to equal 5u/2u loads, and the cause is not settled. A ratio
+  of 0.7 had cut the gain to about 43 dB.
+- The CMFB transmission gates of 0.3 um pass IB and CMS (0.57 to 0.61 V at ss_cold) at 654 to 683
+  kOhm, about six time constants a phase (switch_ron at ss_cold, `make switches`). Gates of 1 um give
+  114 to 134 kOhm. They were part of the attempt above and are not landed yet.
 
 Quantizer
 ---------
@@ -38,6 +62,27 @@ Quantizer
   This is still open.
 - Thresholds drift by about 20 % over corners, because the tap and signal common modes differ. This is
   still open.
+- Benched against the bias block's real VCMI (321 to 337 mV at tt) and the real summer and clock
+  generator, the landed quantizer's thresholds are about 1.5 times too wide at tt, and three of seven
+  lie more than one step from ideal. The older quantizer bench fixed VCMI at 0.3 V and did not show
+  it. This is still open.
+- A first attempt at both (not landed) made the four input devices identical (4u/0.6u, wells on VDD)
+  and replaced the tap ladder by seven floating threshold nodes reset to VCMI with the summer, moved
+  by the ladder in the two phases. The common-mode gap fell to within 19 mV at every corner, but each
+  LATCH edge kicked the summer node by 300 to 435 mV single-ended, the bottom plates followed the top
+  plates within 0.2 ns of LATCH, and the worst threshold error was 8.3 % FS at tt and up to 19.9 % FS
+  in mismatch samples, against 7.1 % FS (a quarter step). With the wells on TAIL the kick was about
+  0.5 V. The kickback needs isolation ahead of the latch (a preamplifier or input switches) before the
+  threshold error can be judged.
+- A second attempt (not landed) put a small preamplifier ahead of each StrongARM: identical signal
+  and threshold pairs of 2u/1u with separate 1u/3u tails, wells on VDD, rhigh loads of about
+  0.4 Mohm (gain 3.1 to 4.2), and the ladder's bottom on VSS so that the taps centre at 0.25 V. The
+  kick on the summer node fell to 8 to 16 mV, and the worst threshold error was 1.56 % FS at tt,
+  2.90 % FS at ss_cold and 4.69 and 6.47 % FS in two mismatch samples at tt, but 9.60 % FS at
+  ff_hot, where the summer decides 0.15 V above the taps. The quantizer drew 23.6 uW at tt. With
+  the taps at 0.36 V the outer thresholds were 9 % FS narrow at ss_cold, where the summer sits 0.11 V
+  below them. Taps that follow VCMI are the next step. With the ladder's bottom on VSS the thresholds
+  scale with VREFP rather than VREFP - VREFN, which that step must also mend.
 - The whole modulator's transient stopped at its first step with "timestep too small", because the SR
   latch of each comparator held a metastable state in the operating point. Power-down now clears the
   latch.
@@ -85,7 +130,8 @@ Benches
   crossover. The operating point converges directly at ff_hot (integ1_loop, signoff sim, schematic).
   At tt and ss_cold it still needs ngspice's transient fallback. The second integrator's deck kept
   1 Gohm, because 10 Mohm on its 170 fF units cut its low-frequency loop gain so far that no
-  crossover was found at ss_cold.
+  crossover was found at ss_cold. Both decks now converge directly at every corner (see the OTA
+  entries above).
 - The whole modulator's operating point failed at ss_cold. The supply, references and inputs now ramp
   from 0 V in 200 ns with PD high, so the operating point is the unpowered circuit, and PD falls at
   1 us.
@@ -115,3 +161,24 @@ Benches
 
 - A netlist `.save` of a few vectors broke the transient of the clock generator at a clock edge in
   ngspice 45. The decks save their vectors inside `.control`.
+
+Layout
+------
+
+- The first capacitor array ran its metal4 buses unshielded at a 1 um pitch. Extraction found 48 fF
+  from GSN to OUTP, 47 fF from GSP to VINN and 54 fF from OUTP to OUTN. VSS shield tracks between the
+  reference, input, gate and output groups brought GSN to OUTP to 10 fF.
+- Top-plate stubs that crossed the whole channel and adjacent VGP and VGN buses coupled the two virtual
+  grounds by about 54 fF. The stubs now end at their own bus and the bus pairs are 6 um apart, about
+  40 fF.
+- The kit's MOS generator at 0.3 um width puts its gate via too close to the source and drain vias
+  (M2.b, V1.b). The script draws that gate via itself.
+- Magic leaves nSD and EXTBlock off rhigh, so LVS found no resistor. Growing the layers from the poly
+  heads alone made false resistor slivers (Rhi.a, Rhi.f). `layout/fix_rhigh.py` grows them from the
+  heads and the PolyRes body together.
+- array1 passes DRC and LVS, and its extracted virtual-ground and top-plate nets carry 69 to 74 fF
+  each, against the 20 to 25 fF of the schematic's estimates. With it and the attempted OTA above, the
+  loop crossed at 14.8 MHz at ss_cold (integ1_bw), but a 2 LSB step at ss_cold, DAC at code 7, leaves 16.9 % of the step at
+  the end of its phase at 3.6 V/us, against 0.41 % and 8.3 V/us with the schematic array (integ1_step,
+  same OTA). The cause is not found yet; the bootstrapped gate nets, whose extracted load shares the
+  bootstrap charge, are the first suspect. Until it is, array1's layout stays out of the sign-off.

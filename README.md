@@ -43,18 +43,20 @@ for `(2k - 7) / 7` of full scale, and full scale is 0.6 V differential peak.
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads (no layout is drawn yet), in
-runs of `signoff sim` on one bench or of `signoff run signoff/dsm.toml`. Each names its bench. Rows
-that are not met, and the reason, are listed in `signoff/pending`.
+Every figure in the first table comes from the schematic with estimated wire loads, in `signoff sim`
+runs of this design on one bench, one run each, except the one row marked extracted. Each names its
+bench. Rows that are not met, and the reason, are listed in `signoff/pending`.
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| OTA1 DC gain (dB) | 58.3 | 59.2 | 57.8 | ota1_dc |
-| First integrator closed-loop bandwidth (MHz) | 21.8 | 13.5 | 39.3 | integ1_loop |
-| First integrator phase margin, integrating / hold (deg) | 76.2 / 73.9 | 81.2 / 80.7 | 68.0 / 62.4 | integ1_loop |
-| First integrator common-mode phase margin (deg) | 118.7 | 114.0 | 120.9 | integ1_loop |
-| Second integrator phase margin, integrating / hold (deg) | 77.3 / 74.1 | 81.4 / 80.4 | 70.2 / 64.1 | integ2_loop |
-| Second integrator common-mode phase margin (deg) | 116.5 | 115.3 | 119.0 | integ2_loop |
+| OTA1 DC gain (dB) | 57.8 | 58.5 | 57.8 | ota1_dc |
+| First integrator closed-loop bandwidth (MHz) | 22.3 | 13.8 | 39.2 | integ1_loop |
+| First integrator closed-loop bandwidth, ota1 extracted (MHz) | 22.4 | 14.3 | 37.4 | integ1_loop in `signoff/integ1.toml` |
+| First integrator phase margin, integrating / hold (deg) | 74.9 / 73.4 | 80.1 / 80.9 | 68.4 / 63.2 | integ1_loop |
+| First integrator common-mode phase margin (deg) | 119.9 | 115.0 | 121.0 | integ1_loop |
+| First integrator error after a 2 LSB step, code 7 (%) | | 0.41 | | integ1_step (`make step`) |
+| Second integrator phase margin, integrating / hold (deg) | 75.2 / 71.7 | 78.8 / 77.4 | 70.3 / 64.3 | integ2_loop |
+| Second integrator common-mode phase margin (deg) | 119.2 | 118.6 | 119.1 | integ2_loop |
 | Bias settling after a 1 us supply ramp (us) | 1.39 | 1.95 | 0.39 | bias_start |
 | BIAS_OK after the bias settles, 1 us ramp (us) | 0.83 | 2.50 | 0.18 | bias_start |
 | In-band input noise at 85 C, estimated from .noise (uV rms) | 48.5 | 46.1 | 51.1 | noise |
@@ -65,15 +67,14 @@ that are not met, and the reason, are listed in `signoff/pending`.
 | P2D falling after P2 (ns) | 0.18 | 0.29 | 0.13 | clk_gen |
 | First integrator drift, DAC held at code 0 / 7 (% FS a clock) | -0.073 / -0.125 | -0.062 / -0.124 | -0.093 / -0.126 | dac_drift |
 
-The integrator rows, the noise and the OTA gain come from the first cut's runs, and the bias,
-power-down, clock and drift rows from `signoff sim` runs of this design, one run each. In the
+The noise comes from the first cut's runs (its deck and circuit are unchanged). In the
 clock bench the logic is its kit-cell netlist, so the DWA selection arrives with its own delay,
 and the input steps between -1 and +1 of full scale every clock, so that every DWA bit moves with
 at least half a step of comparator overdrive.
 
 The whole modulator converts on transistors at every corner. Each of the 13 runs of dsm_tran
-that `signoff run` makes reached its last clock (296) in `signoff sim` runs of this design, one run
-each (schematic, logic through d_cosim). Start-up error is the mean of clocks 64 to 95 against the
+that `signoff run` makes reached its last clock (296) in the clean-clone `.ci/run` of this design
+(schematic, logic through d_cosim). Start-up error is the mean of clocks 64 to 95 against the
 mean of clocks 96 to 295, mean error that mean against the ideal level, and READY the first clock
 at which it is high.
 
@@ -99,6 +100,60 @@ Started from a 100 us supply ramp with PD low (`make ramp CORNER=tt`, level 0.5,
 modulator raised READY 2.6 us before VDD reached 90 % of its final value, and the mean of the 32
 clocks from READY lay within 0.29 % FS of the mean of the next 100 clocks.
 
+## Layout
+
+The first integrator's OTA and capacitor array are drawn in Magic by two short Tcl scripts,
+`layout/ota1.tcl` and `layout/array1.tcl`, which `make layout` runs. Every device comes from the
+kit's Magic generators and every wire from the scripts, with the device sizes as variables at the
+top of each script.
+
+![First integrator core, ota1 (left) and array1 (right)](doc/integ1_layout.png)
+
+The picture is made by `make plots` from the GDS that `make layout` writes.
+
+| Cell | Area (um2) | Extracted wiring (fF) | DRC | LVS | In the sign-off |
+|---|---|---|---|---|---|
+| ota1 | 8,823 | 841 | clean | match | `signoff/integ1.toml` |
+| array1 | 24,703 | 978 | clean | match | not yet |
+
+In ota1 the input pair and the PMOS output loads are common-centroid, and the first-stage loads,
+output devices, nulling resistors and capacitors are mirrored about the centre line. The unit
+capacitors of array1 stand in mirrored rows inside a ring of dummies whose plates are tied to VSS,
+so each group of eight units (sampling and integrating, P and N) has its centroid at the array's
+centre. Every unit's bottom plate is wired alike, and VSS shield tracks separate the reference,
+input, gate and output buses.
+
+`signoff run signoff/integ1.toml` runs DRC in the kit's KLayout deck, LVS in Magic and netgen, and
+the first integrator's loop with ota1 extracted (SIGNOFF PASS, integ1_bw above). The OTA's output
+wire estimates sit in `spice/integ1.spice`, so the schematic OTA that `signoff/dsm.toml` simulates
+keeps them. array1 passed DRC and LVS in a hand run of the same checks, but with its extracted
+netlist a 2 LSB step of the first integrator at ss_cold left 16.9 % of the step at the end of its
+phase, against 0.41 % with its schematic, so it stays out of the sign-off until the cause is found
+(`doc/failures.rst`). No modulator bench simulates either layout yet.
+
+## Switches
+
+`make switches` sweeps the on-resistance of every switch type of the modulator from 0.2 to 1.0 V at
+ss_cold (switch_ron, switch copies at the schematic sizes, one run). The worst value over the levels
+that each switch passes, and the number of time constants that a half phase of 125 ns holds with its
+load:
+
+| Switch | Worst on-resistance (kOhm) | Time constants in 125 ns |
+|---|---|---|
+| ota1 CMFB, VCMI / output (NMOS 0.3 um) | 12.3 / 18.7 | 335 / 219 |
+| ota1 CMFB, IB / CMS (gate 0.3 um) | 654 / 683 | 6.3 / 6.0 |
+| ota2 CMFB, IB / CMS (gate 0.3 um) | 329 / 370 | 21 / 18 (scaled from a run with 0.6 um gates) |
+| array1 VREFP (PMOS) / VREFN (NMOS) | 1.76 / 2.55 | 840 / 581 |
+| array1 top plate / reset | 0.58 / 1.90 | 280 / 97 |
+| array1 input, bootstrapped (0.3 to 0.9 V) | 4.12 | 360 |
+| array2 input / VCMI | 4.44 / 3.00 | 166 / 246 |
+| summer input / VCM, bootstrapped | 9.75 / 4.30 | 76 / 172 |
+| summer I1 and I2 / VCMI | 10.5 / 6.96 | 71 / 36 |
+
+The CMFB gates of the OTAs are the slowest. The SC common-mode loop refreshes every clock, so six
+time constants a phase still converge, but gates of 1 um would give 114 to 134 kOhm (design review,
+D2).
+
 ## Using it
 
 You need `signoff`, the project's sign-off tool, on the PATH, with ngspice 45, xschem, Icarus
@@ -114,9 +169,19 @@ Run the tests (measurement code and the logic testbench):
 
     make test
 
-`make all` netlists the leaf cells and builds the logic for d_cosim and for the power-down bench.
-`bash .ci/run` builds, runs the tests and then `signoff run` whole on every configuration in
-`signoff/` but the locked limits.
+`make all` netlists the leaf cells, builds the logic for d_cosim and for the power-down bench, and
+draws the layout. `bash .ci/run` builds, runs the tests and then `signoff run` whole on every
+configuration in `signoff/` but the locked limits.
+
+These targets run longer records outside CI, at one corner each:
+
+| Target | Bench | What it shows |
+|---|---|---|
+| `make sine CORNER=tt` | dsm_sine | the output spectrum of a 576-clock sine |
+| `make ramp CORNER=tt` | dsm_ramp | start-up from a 100 us supply ramp with PD low |
+| `make step` | integ1_step | the first integrator's 2 LSB step at ss_cold, codes 0 and 7 |
+| `make switches` | switch_ron | the on-resistance of every switch type at ss_cold |
+| `make crossings` | the block benches | each block at the crossings of the supply, temperature, process and passive corners (not run yet) |
 
 ## Simulation time
 
@@ -127,3 +192,8 @@ of at most 2 ns) took 2,020 to 2,230 s with four to eight runs at once on this 8
 phases. The 13 runs of `signoff run` need about 7.5 CPU hours, so they alone hold 8 cores for about
 an hour. The sine bench needs 576 clocks, about 70 CPU minutes a corner, so `make sine CORNER=tt`
 runs it outside CI, as `make ramp CORNER=tt` does with the start from a 100 us supply ramp.
+
+The clean-clone `.ci/run` of this design took 71 minutes on this 8-core machine with one block
+bench of other work running beside it, against the 60-minute aim. Its 13 dsm_tran runs took 2,301 to
+2,463 s each with eight at once and 1,710 to 1,801 s with five at once, and every one reached its
+last clock with the figures of the table above.
