@@ -134,7 +134,9 @@ phase, against 0.41 % with its schematic, so it stays out of the sign-off until 
 ## Switches
 
 `make switches` sweeps the on-resistance of every switch type of the modulator from 0.2 to 1.0 V at
-ss_cold (switch_ron, switch copies at the schematic sizes, one run). The worst value over the levels
+ss_cold (switch_ron, schematic switch copies). The figures come from runs of that bench made while
+the CMFB gates were being widened: the 0.3 um gate rows come from a run at the landed widths, and
+ota2's time constants are scaled from a run with 0.6 um gates. The worst value over the levels
 that each switch passes, and the number of time constants that a half phase of 125 ns holds with its
 load:
 
