@@ -124,30 +124,30 @@ C {lab_pin.sym} 1980 800 0 0 {name=l74 lab=P2}
 C {lab_pin.sym} 2020 830 0 0 {name=l75 lab=OUTP}
 C {lab_pin.sym} 2020 800 0 0 {name=l76 lab=VSS}
 T {NMOS switch near VCMI} 1940 870 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 800 0 0 {name=MSB1P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 800 0 0 {name=MSB1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 770 0 0 {name=l77 lab=SBP}
 C {lab_pin.sym} 2380 800 0 0 {name=l78 lab=P1}
 C {lab_pin.sym} 2420 830 0 0 {name=l79 lab=IB}
 C {lab_pin.sym} 2420 800 0 0 {name=l80 lab=VSS}
-T {transmission gate near VDD - 0.5 V} 2340 870 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 800 0 0 {name=MSB1PP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {transmission gate near VDD - 0.5 V, 1 um wide to pass it at ss_cold} 2340 870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 800 0 0 {name=MSB1PP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 770 0 0 {name=l81 lab=SBP}
 C {lab_pin.sym} 2780 800 0 0 {name=l82 lab=P1B}
 C {lab_pin.sym} 2820 830 0 0 {name=l83 lab=IB}
 C {lab_pin.sym} 2820 800 0 0 {name=l84 lab=VDD}
-T {transmission gate near VDD - 0.5 V} 2740 870 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MSB2P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {transmission gate near VDD - 0.5 V, 1 um wide to pass it at ss_cold} 2740 870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MSB2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l85 lab=SBP}
 C {lab_pin.sym} -20 1200 0 0 {name=l86 lab=P2}
 C {lab_pin.sym} 20 1230 0 0 {name=l87 lab=CMS}
 C {lab_pin.sym} 20 1200 0 0 {name=l88 lab=VSS}
-T {transmission gate near VDD - 0.5 V} -60 1270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1200 0 0 {name=MSB2PP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {transmission gate near VDD - 0.5 V, 1 um wide to pass it at ss_cold} -60 1270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1200 0 0 {name=MSB2PP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 1170 0 0 {name=l89 lab=SBP}
 C {lab_pin.sym} 380 1200 0 0 {name=l90 lab=P2B}
 C {lab_pin.sym} 420 1230 0 0 {name=l91 lab=CMS}
 C {lab_pin.sym} 420 1200 0 0 {name=l92 lab=VDD}
-T {transmission gate near VDD - 0.5 V} 340 1270 0 0 0.2 0.2 {}
+T {transmission gate near VDD - 0.5 V, 1 um wide to pass it at ss_cold} 340 1270 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 1200 0 0 {name=CFN model=cap_cmim w=6.3e-6 l=6.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 1170 0 0 {name=l93 lab=CMS}
 C {lab_pin.sym} 800 1230 0 0 {name=l94 lab=OUTN}
@@ -168,30 +168,30 @@ C {lab_pin.sym} 1980 1200 0 0 {name=l102 lab=P2}
 C {lab_pin.sym} 2020 1230 0 0 {name=l103 lab=OUTN}
 C {lab_pin.sym} 2020 1200 0 0 {name=l104 lab=VSS}
 T {NMOS switch near VCMI} 1940 1270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1200 0 0 {name=MSB1N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1200 0 0 {name=MSB1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 1170 0 0 {name=l105 lab=SBN}
 C {lab_pin.sym} 2380 1200 0 0 {name=l106 lab=P1}
 C {lab_pin.sym} 2420 1230 0 0 {name=l107 lab=IB}
 C {lab_pin.sym} 2420 1200 0 0 {name=l108 lab=VSS}
-T {transmission gate near VDD - 0.5 V} 2340 1270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1200 0 0 {name=MSB1PN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {transmission gate near VDD - 0.5 V, 1 um wide to pass it at ss_cold} 2340 1270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1200 0 0 {name=MSB1PN l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 1170 0 0 {name=l109 lab=SBN}
 C {lab_pin.sym} 2780 1200 0 0 {name=l110 lab=P1B}
 C {lab_pin.sym} 2820 1230 0 0 {name=l111 lab=IB}
 C {lab_pin.sym} 2820 1200 0 0 {name=l112 lab=VDD}
-T {transmission gate near VDD - 0.5 V} 2740 1270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=MSB2N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {transmission gate near VDD - 0.5 V, 1 um wide to pass it at ss_cold} 2740 1270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=MSB2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 0 {name=l113 lab=SBN}
 C {lab_pin.sym} -20 1600 0 0 {name=l114 lab=P2}
 C {lab_pin.sym} 20 1630 0 0 {name=l115 lab=CMS}
 C {lab_pin.sym} 20 1600 0 0 {name=l116 lab=VSS}
-T {transmission gate near VDD - 0.5 V} -60 1670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1600 0 0 {name=MSB2PN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {transmission gate near VDD - 0.5 V, 1 um wide to pass it at ss_cold} -60 1670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1600 0 0 {name=MSB2PN l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 1570 0 0 {name=l117 lab=SBN}
 C {lab_pin.sym} 380 1600 0 0 {name=l118 lab=P2B}
 C {lab_pin.sym} 420 1630 0 0 {name=l119 lab=CMS}
 C {lab_pin.sym} 420 1600 0 0 {name=l120 lab=VDD}
-T {transmission gate near VDD - 0.5 V} 340 1670 0 0 0.2 0.2 {}
+T {transmission gate near VDD - 0.5 V, 1 um wide to pass it at ss_cold} 340 1670 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 1600 0 0 {name=MPIB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 1570 0 0 {name=l121 lab=VDD}
 C {lab_pin.sym} 780 1600 0 0 {name=l122 lab=PDB}

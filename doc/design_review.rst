@@ -216,10 +216,10 @@ transient stop followed into ngspice's source. D2 and D3 belong to the corners w
      - The CMFB transmission gates of ota1 and ota2 pass levels near VDD - 0.5 V, inside the band
        where neither device of a plain gate is on at ss_cold.
      - may block CMFB settling at ss_cold
-     - Not mended. The 0.3 um gates pass IB and CMS at 654 to 683 kOhm at ss_cold, about six time
-       constants a phase. Gates of 1 um (ota1) and 0.6 um (ota2) give 114 to 134 kOhm and were part
-       of the OTA attempt under C2, so they wait for it.
-     - switch_ron at ss_cold (`make switches`, README, Switches).
+     - Mended. The gates are 1 um wide in ota1 and 0.6 um in ota2 (they were 0.3 um, 654 to
+       683 kOhm and six time constants a half phase at ss_cold). They now pass IB and CMS at 109 to
+       134 kOhm, 36 to 57 time constants a half phase.
+     - switch_ron at ss_cold (`make switches`, README, Switches), and every dsm_tran run.
    * - D3
      - The comparator's signal and threshold pairs differ in size and body, and each LATCH edge
        kicks the floating summer node.

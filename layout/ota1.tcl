@@ -18,7 +18,7 @@ set out_n_ng 4
 set out_p_w 4.0
 set out_p_m 8
 set sense_switch_w 0.3
-set refresh_switch_w 0.3
+set refresh_switch_w 1.0
 set park_w 0.3
 set zero_w 1.0
 set zero_l 3.6

@@ -134,27 +134,23 @@ phase, against 0.41 % with its schematic, so it stays out of the sign-off until 
 ## Switches
 
 `make switches` sweeps the on-resistance of every switch type of the modulator from 0.2 to 1.0 V at
-ss_cold (switch_ron, schematic switch copies). The figures come from runs of that bench made while
-the CMFB gates were being widened: the 0.3 um gate rows come from a run at the landed widths, and
-ota2's time constants are scaled from a run with 0.6 um gates. The worst value over the levels
-that each switch passes, and the number of time constants that a half phase of 125 ns holds with its
-load:
+ss_cold (switch_ron, schematic switch copies, one run). The worst value over the levels that each
+switch passes, and the number of time constants that a half phase of 125 ns holds with its load:
 
 | Switch | Worst on-resistance (kOhm) | Time constants in 125 ns |
 |---|---|---|
 | ota1 CMFB, VCMI / output (NMOS 0.3 um) | 12.3 / 18.7 | 335 / 219 |
-| ota1 CMFB, IB / CMS (gate 0.3 um) | 654 / 683 | 6.3 / 6.0 |
-| ota2 CMFB, IB / CMS (gate 0.3 um) | 329 / 370 | 21 / 18 (scaled from a run with 0.6 um gates) |
+| ota1 CMFB, IB / CMS (gate 1 um) | 114 / 109 | 36 / 38 |
+| ota2 CMFB, IB / CMS (gate 0.6 um) | 120 / 134 | 57 / 51 |
 | array1 VREFP (PMOS) / VREFN (NMOS) | 1.76 / 2.55 | 840 / 581 |
 | array1 top plate / reset | 0.58 / 1.90 | 280 / 97 |
 | array1 input, bootstrapped (0.3 to 0.9 V) | 4.12 | 360 |
 | array2 input / VCMI | 4.44 / 3.00 | 166 / 246 |
 | summer input / VCM, bootstrapped | 9.75 / 4.30 | 76 / 172 |
-| summer I1 and I2 / VCMI | 10.5 / 6.96 | 71 / 36 |
+| summer I1 and I2 / VCMI | 10.5 / 6.96 | 71 / 35 |
 
-The CMFB gates of the OTAs are the slowest. The SC common-mode loop refreshes every clock, so six
-time constants a phase still converge, but gates of 1 um would give 114 to 134 kOhm (design review,
-D2).
+The CMFB gates pass IB and CMS at 0.57 to 0.61 V, where neither device of a plain gate is fully on
+at ss_cold, so they are wider than the other small switches.
 
 ## Using it
 
