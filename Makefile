@@ -60,33 +60,33 @@ test: logic
 	python3 -m pytest -q tests
 	python3 scripts/logic_bench.py
 
+# Write a configuration of the block list and one long bench: file, bench, post-processing
+define long_config
+	@mkdir -p build/long
+	sed -e '/^# Own rows/,$$d' signoff/dsm.toml > $(1)
+	printf '[[bench]]\nname = "$(2)"\ndeck = "benches/$(2).sp"\n' >> $(1)
+	$(if $(3),printf 'post = "python3 scripts/$(3)"\nminutes = 120\n' >> $(1))
+endef
+
 # Run the sine bench at one corner, outside CI (about 80 CPU minutes)
 CORNER ?= tt
 sine: all
-	@mkdir -p build/long
-	sed -e '/^# Own rows/,$$d' signoff/dsm.toml > build/long/dsm_long.toml
-	printf '[[bench]]\nname = "dsm_sine"\ndeck = "benches/dsm_sine.sp"\npost = "python3 scripts/dsm_post.py sine"\nminutes = 120\n' >> build/long/dsm_long.toml
-	signoff sim build/long/dsm_long.toml dsm_sine --corner $(CORNER)
+	$(call long_config,build/long/dsm_sine.toml,dsm_sine,dsm_post.py sine)
+	signoff sim build/long/dsm_sine.toml dsm_sine --corner $(CORNER)
 
 # Start the modulator from a 100 us supply ramp with PD low, outside CI (about 70 CPU minutes)
 ramp: all
-	@mkdir -p build/long
-	sed -e '/^# Own rows/,$$d' signoff/dsm.toml > build/long/dsm_long.toml
-	printf '[[bench]]\nname = "dsm_ramp"\ndeck = "benches/dsm_ramp.sp"\npost = "python3 scripts/dsm_post.py ramp"\nminutes = 120\n' >> build/long/dsm_long.toml
-	signoff sim build/long/dsm_long.toml dsm_ramp --corner $(CORNER) --at level=0.5
+	$(call long_config,build/long/dsm_ramp.toml,dsm_ramp,dsm_post.py ramp)
+	signoff sim build/long/dsm_ramp.toml dsm_ramp --corner $(CORNER) --at level=0.5
 
 # Sweep the on-resistance of every switch type at ss_cold, outside CI
 switches: all
-	@mkdir -p build/long
-	sed -e '/^# Own rows/,$$d' signoff/dsm.toml > build/long/dsm_switches.toml
-	printf '[[bench]]\nname = "switch_ron"\ndeck = "benches/switch_ron.sp"\n' >> build/long/dsm_switches.toml
+	$(call long_config,build/long/dsm_switches.toml,switch_ron,)
 	signoff sim build/long/dsm_switches.toml switch_ron --corner ss_cold
 
 # Step the first integrator by 2 LSB at ss_cold, outside CI
 step: all
-	@mkdir -p build/long
-	sed -e '/^# Own rows/,$$d' signoff/dsm.toml > build/long/dsm_step.toml
-	printf '[[bench]]\nname = "integ1_step"\ndeck = "benches/integ1_step.sp"\npost = "python3 scripts/step_post.py"\n' >> build/long/dsm_step.toml
+	$(call long_config,build/long/dsm_step.toml,integ1_step,step_post.py)
 	signoff sim build/long/dsm_step.toml integ1_step --corner ss_cold --at code=0,7 --at lsb=2
 
 # Run each block's shortest bench at the crossings of the ranges, outside CI

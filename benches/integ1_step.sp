@@ -84,6 +84,6 @@ xgaten sumn 0 cparasitic c=35f
 shell rm -f integ1_step.txt
 save v(vdd) v(clk) v(rsti) v(p2) v(i1p) v(i1n)
 run
-wrdata integ1_step.txt v(vdd) v(clk) v(rsti) v(p2) v(i1p) v(i1n)
+wrdata integ1_step.txt v(vdd) v(clk) v(rsti) v(p1) v(p2) v(i1p) v(i1n)
 .endc
 .end

@@ -80,10 +80,6 @@ C {lab_pin.sym} 40 450 0 0 {name=l64 sig_type=std_logic lab=LO0}
 C {lab_pin.sym} 80 480 0 1 {name=l65 sig_type=std_logic lab=VREFN}
 C {lab_pin.sym} 80 450 0 1 {name=l66 sig_type=std_logic lab=VSS}
 T {VREFN by NMOS} 100 485 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 200 0 0 0 {name=CPBP0 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 200 -30 3 0 {name=l67 sig_type=std_logic lab=BP0}
-C {lab_pin.sym} 200 30 1 0 {name=l68 sig_type=std_logic lab=VSS}
-T {bottom plate and route} 215 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=CSP1 model=cap_cmim w=7.5e-6 l=7.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -30 3 0 {name=l69 sig_type=std_logic lab=TPP}
 C {lab_pin.sym} 300 30 1 0 {name=l70 sig_type=std_logic lab=BP1}
@@ -102,9 +98,6 @@ C {lab_pin.sym} 380 420 0 1 {name=l79 sig_type=std_logic lab=BP1}
 C {lab_pin.sym} 340 450 0 0 {name=l80 sig_type=std_logic lab=LO1}
 C {lab_pin.sym} 380 480 0 1 {name=l81 sig_type=std_logic lab=VREFN}
 C {lab_pin.sym} 380 450 0 1 {name=l82 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 500 0 0 0 {name=CPBP1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 500 -30 3 0 {name=l83 sig_type=std_logic lab=BP1}
-C {lab_pin.sym} 500 30 1 0 {name=l84 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=CSP2 model=cap_cmim w=7.5e-6 l=7.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 3 0 {name=l85 sig_type=std_logic lab=TPP}
 C {lab_pin.sym} 600 30 1 0 {name=l86 sig_type=std_logic lab=BP2}
@@ -123,9 +116,6 @@ C {lab_pin.sym} 680 420 0 1 {name=l95 sig_type=std_logic lab=BP2}
 C {lab_pin.sym} 640 450 0 0 {name=l96 sig_type=std_logic lab=LO2}
 C {lab_pin.sym} 680 480 0 1 {name=l97 sig_type=std_logic lab=VREFN}
 C {lab_pin.sym} 680 450 0 1 {name=l98 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 800 0 0 0 {name=CPBP2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 800 -30 3 0 {name=l99 sig_type=std_logic lab=BP2}
-C {lab_pin.sym} 800 30 1 0 {name=l100 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=CSP3 model=cap_cmim w=7.5e-6 l=7.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 -30 3 0 {name=l101 sig_type=std_logic lab=TPP}
 C {lab_pin.sym} 900 30 1 0 {name=l102 sig_type=std_logic lab=BP3}
@@ -144,9 +134,6 @@ C {lab_pin.sym} 980 420 0 1 {name=l111 sig_type=std_logic lab=BP3}
 C {lab_pin.sym} 940 450 0 0 {name=l112 sig_type=std_logic lab=LO3}
 C {lab_pin.sym} 980 480 0 1 {name=l113 sig_type=std_logic lab=VREFN}
 C {lab_pin.sym} 980 450 0 1 {name=l114 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1100 0 0 0 {name=CPBP3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1100 -30 3 0 {name=l115 sig_type=std_logic lab=BP3}
-C {lab_pin.sym} 1100 30 1 0 {name=l116 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=CSP4 model=cap_cmim w=7.5e-6 l=7.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 3 0 {name=l117 sig_type=std_logic lab=TPP}
 C {lab_pin.sym} 1200 30 1 0 {name=l118 sig_type=std_logic lab=BP4}
@@ -165,9 +152,6 @@ C {lab_pin.sym} 1280 420 0 1 {name=l127 sig_type=std_logic lab=BP4}
 C {lab_pin.sym} 1240 450 0 0 {name=l128 sig_type=std_logic lab=LO4}
 C {lab_pin.sym} 1280 480 0 1 {name=l129 sig_type=std_logic lab=VREFN}
 C {lab_pin.sym} 1280 450 0 1 {name=l130 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1400 0 0 0 {name=CPBP4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1400 -30 3 0 {name=l131 sig_type=std_logic lab=BP4}
-C {lab_pin.sym} 1400 30 1 0 {name=l132 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1500 0 0 0 {name=CSP5 model=cap_cmim w=7.5e-6 l=7.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 -30 3 0 {name=l133 sig_type=std_logic lab=TPP}
 C {lab_pin.sym} 1500 30 1 0 {name=l134 sig_type=std_logic lab=BP5}
@@ -186,9 +170,6 @@ C {lab_pin.sym} 1580 420 0 1 {name=l143 sig_type=std_logic lab=BP5}
 C {lab_pin.sym} 1540 450 0 0 {name=l144 sig_type=std_logic lab=LO5}
 C {lab_pin.sym} 1580 480 0 1 {name=l145 sig_type=std_logic lab=VREFN}
 C {lab_pin.sym} 1580 450 0 1 {name=l146 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1700 0 0 0 {name=CPBP5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1700 -30 3 0 {name=l147 sig_type=std_logic lab=BP5}
-C {lab_pin.sym} 1700 30 1 0 {name=l148 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1800 0 0 0 {name=CSP6 model=cap_cmim w=7.5e-6 l=7.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 -30 3 0 {name=l149 sig_type=std_logic lab=TPP}
 C {lab_pin.sym} 1800 30 1 0 {name=l150 sig_type=std_logic lab=BP6}
@@ -207,9 +188,6 @@ C {lab_pin.sym} 1880 420 0 1 {name=l159 sig_type=std_logic lab=BP6}
 C {lab_pin.sym} 1840 450 0 0 {name=l160 sig_type=std_logic lab=LO6}
 C {lab_pin.sym} 1880 480 0 1 {name=l161 sig_type=std_logic lab=VREFN}
 C {lab_pin.sym} 1880 450 0 1 {name=l162 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2000 0 0 0 {name=CPBP6 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2000 -30 3 0 {name=l163 sig_type=std_logic lab=BP6}
-C {lab_pin.sym} 2000 30 1 0 {name=l164 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 2100 0 0 0 {name=CSP7 model=cap_cmim w=7.5e-6 l=7.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 -30 3 0 {name=l165 sig_type=std_logic lab=TPP}
 C {lab_pin.sym} 2100 30 1 0 {name=l166 sig_type=std_logic lab=BP7}
@@ -228,9 +206,6 @@ C {lab_pin.sym} 2180 420 0 1 {name=l175 sig_type=std_logic lab=BP7}
 C {lab_pin.sym} 2140 450 0 0 {name=l176 sig_type=std_logic lab=LO7}
 C {lab_pin.sym} 2180 480 0 1 {name=l177 sig_type=std_logic lab=VREFN}
 C {lab_pin.sym} 2180 450 0 1 {name=l178 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2300 0 0 0 {name=CPBP7 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2300 -30 3 0 {name=l179 sig_type=std_logic lab=BP7}
-C {lab_pin.sym} 2300 30 1 0 {name=l180 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 2500 0 0 0 {name=CCP model=cap_cmim w=7.5e-6 l=3.75e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2500 -30 3 0 {name=l181 sig_type=std_logic lab=TPP}
 C {lab_pin.sym} 2500 30 1 0 {name=l182 sig_type=std_logic lab=BCP}
@@ -247,9 +222,6 @@ C {lab_pin.sym} 2540 300 0 0 {name=l188 sig_type=std_logic lab=P2DB}
 C {lab_pin.sym} 2580 330 0 1 {name=l189 sig_type=std_logic lab=VREFP}
 C {lab_pin.sym} 2580 300 0 1 {name=l190 sig_type=std_logic lab=VDD}
 T {VREFP with the DAC} 2600 335 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2700 0 0 0 {name=CPCP model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2700 -30 3 0 {name=l191 sig_type=std_logic lab=BCP}
-C {lab_pin.sym} 2700 30 1 0 {name=l192 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2900 0 0 0 {name=MTP l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2920 -30 0 1 {name=l193 sig_type=std_logic lab=TPP}
 C {lab_pin.sym} 2880 0 0 0 {name=l194 sig_type=std_logic lab=P1E}
@@ -262,10 +234,6 @@ C {lab_pin.sym} 2880 200 0 0 {name=l198 sig_type=std_logic lab=P2}
 C {lab_pin.sym} 2920 230 0 1 {name=l199 sig_type=std_logic lab=VGP}
 C {lab_pin.sym} 2920 200 0 1 {name=l200 sig_type=std_logic lab=VSS}
 T {top plate to the virtual ground, 4u well below the loop time constant} 2940 235 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3100 0 0 0 {name=CPTP model=cparasitic C=25f spiceprefix=X}
-C {lab_pin.sym} 3100 -30 3 0 {name=l201 sig_type=std_logic lab=TPP}
-C {lab_pin.sym} 3100 30 1 0 {name=l202 sig_type=std_logic lab=VSS}
-T {top plate route} 3115 -10 0 0 0.2 0.2 {}
 T {integrating units VGP to OUTP} 0 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 700 0 0 {name=CIP0 model=cap_cmim w=7.5e-6 l=7.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 670 3 0 {name=l203 sig_type=std_logic lab=VGP}
@@ -292,14 +260,6 @@ C {lab_pin.sym} 1800 730 1 0 {name=l216 sig_type=std_logic lab=OUTP}
 C {sg13g2_pr/cap_cmim.sym} 2100 700 0 0 {name=CIP7 model=cap_cmim w=7.5e-6 l=7.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 670 3 0 {name=l217 sig_type=std_logic lab=VGP}
 C {lab_pin.sym} 2100 730 1 0 {name=l218 sig_type=std_logic lab=OUTP}
-C {sg13g2_pr/cap_cpara.sym} 2500 700 0 0 {name=CPVP model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2500 670 3 0 {name=l219 sig_type=std_logic lab=VGP}
-C {lab_pin.sym} 2500 730 1 0 {name=l220 sig_type=std_logic lab=VSS}
-T {virtual ground route} 2515 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2700 700 0 0 {name=CPOP model=cparasitic C=25f spiceprefix=X}
-C {lab_pin.sym} 2700 670 3 0 {name=l221 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 2700 730 1 0 {name=l222 sig_type=std_logic lab=VSS}
-T {output route} 2715 690 0 0 0.2 0.2 {}
 T {N side: sampling and DAC units, top plate on TPN} 0 1280 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1400 0 0 {name=CSN0 model=cap_cmim w=7.5e-6 l=7.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1370 3 0 {name=l223 sig_type=std_logic lab=TPN}
@@ -323,10 +283,6 @@ C {lab_pin.sym} 40 1850 0 0 {name=l234 sig_type=std_logic lab=HI0}
 C {lab_pin.sym} 80 1880 0 1 {name=l235 sig_type=std_logic lab=VREFN}
 C {lab_pin.sym} 80 1850 0 1 {name=l236 sig_type=std_logic lab=VSS}
 T {VREFN by NMOS} 100 1885 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 200 1400 0 0 {name=CPBN0 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 200 1370 3 0 {name=l237 sig_type=std_logic lab=BN0}
-C {lab_pin.sym} 200 1430 1 0 {name=l238 sig_type=std_logic lab=VSS}
-T {bottom plate and route} 215 1390 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 1400 0 0 {name=CSN1 model=cap_cmim w=7.5e-6 l=7.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 1370 3 0 {name=l239 sig_type=std_logic lab=TPN}
 C {lab_pin.sym} 300 1430 1 0 {name=l240 sig_type=std_logic lab=BN1}
@@ -345,9 +301,6 @@ C {lab_pin.sym} 380 1820 0 1 {name=l249 sig_type=std_logic lab=BN1}
 C {lab_pin.sym} 340 1850 0 0 {name=l250 sig_type=std_logic lab=HI1}
 C {lab_pin.sym} 380 1880 0 1 {name=l251 sig_type=std_logic lab=VREFN}
 C {lab_pin.sym} 380 1850 0 1 {name=l252 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 500 1400 0 0 {name=CPBN1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 500 1370 3 0 {name=l253 sig_type=std_logic lab=BN1}
-C {lab_pin.sym} 500 1430 1 0 {name=l254 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 600 1400 0 0 {name=CSN2 model=cap_cmim w=7.5e-6 l=7.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 1370 3 0 {name=l255 sig_type=std_logic lab=TPN}
 C {lab_pin.sym} 600 1430 1 0 {name=l256 sig_type=std_logic lab=BN2}
@@ -366,9 +319,6 @@ C {lab_pin.sym} 680 1820 0 1 {name=l265 sig_type=std_logic lab=BN2}
 C {lab_pin.sym} 640 1850 0 0 {name=l266 sig_type=std_logic lab=HI2}
 C {lab_pin.sym} 680 1880 0 1 {name=l267 sig_type=std_logic lab=VREFN}
 C {lab_pin.sym} 680 1850 0 1 {name=l268 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 800 1400 0 0 {name=CPBN2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 800 1370 3 0 {name=l269 sig_type=std_logic lab=BN2}
-C {lab_pin.sym} 800 1430 1 0 {name=l270 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 900 1400 0 0 {name=CSN3 model=cap_cmim w=7.5e-6 l=7.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 1370 3 0 {name=l271 sig_type=std_logic lab=TPN}
 C {lab_pin.sym} 900 1430 1 0 {name=l272 sig_type=std_logic lab=BN3}
@@ -387,9 +337,6 @@ C {lab_pin.sym} 980 1820 0 1 {name=l281 sig_type=std_logic lab=BN3}
 C {lab_pin.sym} 940 1850 0 0 {name=l282 sig_type=std_logic lab=HI3}
 C {lab_pin.sym} 980 1880 0 1 {name=l283 sig_type=std_logic lab=VREFN}
 C {lab_pin.sym} 980 1850 0 1 {name=l284 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1100 1400 0 0 {name=CPBN3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1100 1370 3 0 {name=l285 sig_type=std_logic lab=BN3}
-C {lab_pin.sym} 1100 1430 1 0 {name=l286 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1200 1400 0 0 {name=CSN4 model=cap_cmim w=7.5e-6 l=7.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 1370 3 0 {name=l287 sig_type=std_logic lab=TPN}
 C {lab_pin.sym} 1200 1430 1 0 {name=l288 sig_type=std_logic lab=BN4}
@@ -408,9 +355,6 @@ C {lab_pin.sym} 1280 1820 0 1 {name=l297 sig_type=std_logic lab=BN4}
 C {lab_pin.sym} 1240 1850 0 0 {name=l298 sig_type=std_logic lab=HI4}
 C {lab_pin.sym} 1280 1880 0 1 {name=l299 sig_type=std_logic lab=VREFN}
 C {lab_pin.sym} 1280 1850 0 1 {name=l300 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1400 1400 0 0 {name=CPBN4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1400 1370 3 0 {name=l301 sig_type=std_logic lab=BN4}
-C {lab_pin.sym} 1400 1430 1 0 {name=l302 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1500 1400 0 0 {name=CSN5 model=cap_cmim w=7.5e-6 l=7.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 1370 3 0 {name=l303 sig_type=std_logic lab=TPN}
 C {lab_pin.sym} 1500 1430 1 0 {name=l304 sig_type=std_logic lab=BN5}
@@ -429,9 +373,6 @@ C {lab_pin.sym} 1580 1820 0 1 {name=l313 sig_type=std_logic lab=BN5}
 C {lab_pin.sym} 1540 1850 0 0 {name=l314 sig_type=std_logic lab=HI5}
 C {lab_pin.sym} 1580 1880 0 1 {name=l315 sig_type=std_logic lab=VREFN}
 C {lab_pin.sym} 1580 1850 0 1 {name=l316 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1700 1400 0 0 {name=CPBN5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1700 1370 3 0 {name=l317 sig_type=std_logic lab=BN5}
-C {lab_pin.sym} 1700 1430 1 0 {name=l318 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1800 1400 0 0 {name=CSN6 model=cap_cmim w=7.5e-6 l=7.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 1370 3 0 {name=l319 sig_type=std_logic lab=TPN}
 C {lab_pin.sym} 1800 1430 1 0 {name=l320 sig_type=std_logic lab=BN6}
@@ -450,9 +391,6 @@ C {lab_pin.sym} 1880 1820 0 1 {name=l329 sig_type=std_logic lab=BN6}
 C {lab_pin.sym} 1840 1850 0 0 {name=l330 sig_type=std_logic lab=HI6}
 C {lab_pin.sym} 1880 1880 0 1 {name=l331 sig_type=std_logic lab=VREFN}
 C {lab_pin.sym} 1880 1850 0 1 {name=l332 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2000 1400 0 0 {name=CPBN6 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2000 1370 3 0 {name=l333 sig_type=std_logic lab=BN6}
-C {lab_pin.sym} 2000 1430 1 0 {name=l334 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 2100 1400 0 0 {name=CSN7 model=cap_cmim w=7.5e-6 l=7.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 1370 3 0 {name=l335 sig_type=std_logic lab=TPN}
 C {lab_pin.sym} 2100 1430 1 0 {name=l336 sig_type=std_logic lab=BN7}
@@ -471,9 +409,6 @@ C {lab_pin.sym} 2180 1820 0 1 {name=l345 sig_type=std_logic lab=BN7}
 C {lab_pin.sym} 2140 1850 0 0 {name=l346 sig_type=std_logic lab=HI7}
 C {lab_pin.sym} 2180 1880 0 1 {name=l347 sig_type=std_logic lab=VREFN}
 C {lab_pin.sym} 2180 1850 0 1 {name=l348 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2300 1400 0 0 {name=CPBN7 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2300 1370 3 0 {name=l349 sig_type=std_logic lab=BN7}
-C {lab_pin.sym} 2300 1430 1 0 {name=l350 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 2500 1400 0 0 {name=CCN model=cap_cmim w=7.5e-6 l=3.75e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2500 1370 3 0 {name=l351 sig_type=std_logic lab=TPN}
 C {lab_pin.sym} 2500 1430 1 0 {name=l352 sig_type=std_logic lab=BCN}
@@ -490,9 +425,6 @@ C {lab_pin.sym} 2540 1700 0 0 {name=l358 sig_type=std_logic lab=P2D}
 C {lab_pin.sym} 2580 1730 0 1 {name=l359 sig_type=std_logic lab=VREFN}
 C {lab_pin.sym} 2580 1700 0 1 {name=l360 sig_type=std_logic lab=VSS}
 T {VREFN with the DAC} 2600 1735 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2700 1400 0 0 {name=CPCN model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2700 1370 3 0 {name=l361 sig_type=std_logic lab=BCN}
-C {lab_pin.sym} 2700 1430 1 0 {name=l362 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2900 1400 0 0 {name=MTN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2920 1370 0 1 {name=l363 sig_type=std_logic lab=TPN}
 C {lab_pin.sym} 2880 1400 0 0 {name=l364 sig_type=std_logic lab=P1E}
@@ -505,10 +437,6 @@ C {lab_pin.sym} 2880 1600 0 0 {name=l368 sig_type=std_logic lab=P2}
 C {lab_pin.sym} 2920 1630 0 1 {name=l369 sig_type=std_logic lab=VGN}
 C {lab_pin.sym} 2920 1600 0 1 {name=l370 sig_type=std_logic lab=VSS}
 T {top plate to the virtual ground, 4u well below the loop time constant} 2940 1635 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3100 1400 0 0 {name=CPTN model=cparasitic C=25f spiceprefix=X}
-C {lab_pin.sym} 3100 1370 3 0 {name=l371 sig_type=std_logic lab=TPN}
-C {lab_pin.sym} 3100 1430 1 0 {name=l372 sig_type=std_logic lab=VSS}
-T {top plate route} 3115 1390 0 0 0.2 0.2 {}
 T {integrating units VGN to OUTN} 0 1980 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 2100 0 0 {name=CIN0 model=cap_cmim w=7.5e-6 l=7.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2070 3 0 {name=l373 sig_type=std_logic lab=VGN}
@@ -535,14 +463,6 @@ C {lab_pin.sym} 1800 2130 1 0 {name=l386 sig_type=std_logic lab=OUTN}
 C {sg13g2_pr/cap_cmim.sym} 2100 2100 0 0 {name=CIN7 model=cap_cmim w=7.5e-6 l=7.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 2070 3 0 {name=l387 sig_type=std_logic lab=VGN}
 C {lab_pin.sym} 2100 2130 1 0 {name=l388 sig_type=std_logic lab=OUTN}
-C {sg13g2_pr/cap_cpara.sym} 2500 2100 0 0 {name=CPVN model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2500 2070 3 0 {name=l389 sig_type=std_logic lab=VGN}
-C {lab_pin.sym} 2500 2130 1 0 {name=l390 sig_type=std_logic lab=VSS}
-T {virtual ground route} 2515 2090 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2700 2100 0 0 {name=CPON model=cparasitic C=25f spiceprefix=X}
-C {lab_pin.sym} 2700 2070 3 0 {name=l391 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 2700 2130 1 0 {name=l392 sig_type=std_logic lab=VSS}
-T {output route} 2715 2090 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3400 600 0 0 {name=MRO l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3420 570 0 1 {name=l393 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 3380 600 0 0 {name=l394 sig_type=std_logic lab=RSTI}

@@ -176,9 +176,16 @@ Layout
 - Magic leaves nSD and EXTBlock off rhigh, so LVS found no resistor. Growing the layers from the poly
   heads alone made false resistor slivers (Rhi.a, Rhi.f). `layout/fix_rhigh.py` grows them from the
   heads and the PolyRes body together.
-- array1 passes DRC and LVS, and its extracted virtual-ground and top-plate nets carry 69 to 74 fF
-  each, against the 20 to 25 fF of the schematic's estimates. With it and the attempted OTA above, the
-  loop crossed at 14.8 MHz at ss_cold (integ1_bw), but a 2 LSB step at ss_cold, DAC at code 7, leaves 16.9 % of the step at
-  the end of its phase at 3.6 V/us, against 0.41 % and 8.3 V/us with the schematic array (integ1_step,
-  same OTA). The cause is not found yet; the bootstrapped gate nets, whose extracted load shares the
-  bootstrap charge, are the first suspect. Until it is, array1's layout stays out of the sign-off.
+- Extracted, the first capacitor array left a 2 LSB step at ss_cold, DAC at code 7, 16.4 % short at
+  the end of its phase (integ1_step, -83 mV instead of -342 mV), against 0.38 % with its schematic.
+  The GSP and GSN tracks ran at minimum metal4 spacing between VSS shields, and the joins at the
+  strip ends put them beside VINN and OUTP, so each gate net carried about 100 fF. The 150 fF boost
+  capacitor then lifted GSP only 0.51 V above the input, and the sampling switches were barely on.
+  With only the gate-net capacitors deleted from the extracted netlist the step settled to 0.50 %.
+  The gate tracks now keep 2.6 um from every neighbour and a VSS join runs between the gates and the
+  outputs. The gate nets extract to 45 to 48 fF, and GSP rises 0.63 V above its input at ss_cold
+  (0.83 V with the schematic), so the boost capacitor has less margin than it was sized for.
+- The step bench first read the final value in the non-overlap gap after phase 1, where the opening
+  phase-1 switches kick the output by up to 6 mV on the extracted array, and a first gate-track fix
+  read 2.5 % at code 0 for that reason. The final value is now read before phase 1 falls, when the
+  next stage samples it.

@@ -34,14 +34,21 @@ set jog_u 5.2
 set well_u {5.6 10.0}
 set prow_u 7.4
 set ntap_u 9.4
-set edge_u 24.5
+set edge_u 30.5
 set tracks {VREFP VREFN VINP VINN GSP GSN OUTP OUTN}
-array set track_u {VREFP 11.0 VREFN 12.0 VINP 14.0 VINN 15.0 GSP 17.0 GSN 18.0 OUTP 20.5 OUTN 23.5}
+array set track_u {VREFP 11.0 VREFN 12.0 VINP 14.0 VINN 15.0 GSP 19.0 GSN 22.0 OUTP 26.5 OUTN 29.5}
 array set ext_u_of {TPP 11.0 TPN 12.0 VGP 13.0 VGN 14.0 VCMI 15.0}
 
-# Shield tracks on VSS between the reference, input, gate and output groups
-set shield_u {13.0 16.0 19.0 22.0}
+# Shield tracks on VSS between the reference, input, gate and output groups. The bootstrapped
+# gates keep 2.6 um from every neighbour, because their wire load takes charge from the boost
+# capacitor: at minimum spacing it left the input switches barely on at ss_cold.
+set shield_u {13.0 16.0 25.0 28.0}
 set right_x 198.0
+
+# Strip joins at the right end, in um from right_x. The bootstrapped gates are spaced out, and
+# VSS runs between them and the outputs, since a gate's fall kicks any output beside it.
+array set join_dx {VREFP 0.0 VREFN 0.7 VINP 1.4 VINN 2.1 GSP 3.8 GSN 5.5 VSS 7.2 OUTP 8.6 OUTN 10.0 VDD 10.7}
+set right_end [expr {$right_x + $join_dx(VDD) + 0.3}]
 
 drc off
 snap internal
@@ -235,29 +242,29 @@ foreach entry $columns {
 # Draw the substrate and well ties, the wells and the buses of each strip
 foreach side {1 -1} {
     set y [strip_y $side $ptap_u]
-    rect psd -24.0 [expr {$y - 0.3}] [expr {$right_x + 6.6}] [expr {$y + 0.3}]
-    rect psc -23.8 [expr {$y - 0.15}] [expr {$right_x + 6.4}] [expr {$y + 0.15}]
-    rect metal1 -24.0 [expr {$y - 0.25}] [expr {$right_x + 6.6}] [expr {$y + 0.25}]
+    rect psd -24.0 [expr {$y - 0.3}] $right_end [expr {$y + 0.3}]
+    rect psc -23.8 [expr {$y - 0.15}] [expr {$right_end - 0.2}] [expr {$y + 0.15}]
+    rect metal1 -24.0 [expr {$y - 0.25}] $right_end [expr {$y + 0.25}]
     rect nwell 0.0 [strip_y $side [lindex $well_u 0]] [expr {$frame_r + 0.85}] [strip_y $side [lindex $well_u 1]]
     set y [strip_y $side $ntap_u]
     rect nsd 0.5 [expr {$y - 0.3}] [expr {$frame_r + 0.35}] [expr {$y + 0.3}]
     rect nsc 0.7 [expr {$y - 0.15}] [expr {$frame_r + 0.15}] [expr {$y + 0.15}]
-    rect metal1 0.5 [expr {$y - 0.25}] [expr {$right_x + 6.6}] [expr {$y + 0.25}]
+    rect metal1 0.5 [expr {$y - 0.25}] $right_end [expr {$y + 0.25}]
     foreach name $tracks {
         set y [track_y $side $name]
         set x0 [expr {$name in {OUTP OUTN} && $side > 0 ? -23.0 : [site_x 0] - $pitch_x / 2.0}]
-        rect metal4 $x0 [expr {$y - 0.2}] [expr {$right_x + 6.6}] [expr {$y + 0.2}]
+        rect metal4 $x0 [expr {$y - 0.2}] $right_end [expr {$y + 0.2}]
     }
     foreach u $shield_u {
         set y [strip_y $side $u]
-        rect metal4 [expr {[site_x 0] - $pitch_x / 2.0}] [expr {$y - 0.2}] [expr {$right_x + 6.6}] [expr {$y + 0.2}]
-        via via3 metal3 metal4 [expr {$right_x + 6.3}] $y
+        rect metal4 [expr {[site_x 0] - $pitch_x / 2.0}] [expr {$y - 0.2}] $right_end [expr {$y + 0.2}]
+        via via3 metal3 metal4 [expr {$right_x + $join_dx(VSS)}] $y
     }
 }
 
 # Join the two strips at the right end and tie the dummy frame to VSS
-foreach name [concat $tracks VDD VSS] j {0 1 2 3 4 5 6 7 8 9} {
-    set x [expr {$right_x + 0.7 * $j}]
+foreach name [concat $tracks VDD VSS] {
+    set x [expr {$right_x + $join_dx($name)}]
     if {$name eq "VDD"} {
         set y [strip_y 1 $ntap_u]
     } elseif {$name eq "VSS"} {
@@ -276,7 +283,7 @@ foreach name [concat $tracks VDD VSS] j {0 1 2 3 4 5 6 7 8 9} {
         }
     }
 }
-set x [expr {$right_x + 6.3}]
+set x [expr {$right_x + $join_dx(VSS)}]
 set y [strip_y 1 [lindex $shield_u end]]
 rect metal3 [expr {$x - 0.15}] [expr {-$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
 rect metal5 [expr {$frame_r - 0.1}] -0.4 [expr {$x + 0.4}] 0.4

@@ -10,6 +10,7 @@ import argparse
 import csv
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -79,11 +80,67 @@ def run_one(config, bench, corner):
     return judged
 
 
+def read_limits():
+    """Return each row's bounds and unit from the sign-off configuration and its locked limits."""
+    limits = {}
+    for path in (ROOT / "signoff" / "dsm.limits.toml", ROOT / "signoff" / "dsm.toml"):
+        for row in tomllib.loads(path.read_text()).get("spec", []):
+            limits[row["name"]] = (row.get("min"), row.get("max"), row.get("unit", ""))
+    return limits
+
+
+def bound_text(low, high):
+    """Write a row's bounds as they read in the table."""
+    if low is not None and high is not None:
+        return f"{low} to {high}"
+    if low is not None:
+        return f">= {low}"
+    if high is not None:
+        return f"<= {high}"
+    return ""
+
+
+def write_table(rows, path):
+    """Write the judged rows as an RST table, one column a crossing; a missed value is starred."""
+    limits = read_limits()
+    corners = [name for name, *_ in CROSSINGS]
+    order = []
+    cells = {}
+    for bench, corner, row, value, unit, where, missed in rows:
+        key = (bench, row)
+        if key not in order:
+            order.append(key)
+        text = value if value == "failed" else f"{float(value):.4g}"
+        if missed or value == "failed":
+            text += " *"
+        previous = cells.get((key, corner))
+        cells[(key, corner)] = text if previous is None else f"{previous}, {text}"
+    header = ["Bench", "Row", "Limit"] + corners
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for index, entry in enumerate(header):
+        lines.append(("   * - " if index == 0 else "     - ") + entry)
+    for bench, row in order:
+        low, high, unit = limits.get(row, (None, None, ""))
+        entries = [bench, row, f"{bound_text(low, high)} {unit}".strip()]
+        entries += [cells.get(((bench, row), corner), "") for corner in corners]
+        for index, entry in enumerate(entries):
+            lines.append(("   * - " if index == 0 else "     - ") + entry)
+    path.write_text("\n".join(lines) + "\n")
+
+
 def main():
     parser = argparse.ArgumentParser(description="run the block benches at the crossings")
     parser.add_argument("--jobs", type=int, default=2, help="simulations at once")
     parser.add_argument("--bench", action="append", help="only these benches")
+    parser.add_argument("--table", action="store_true", help="only rewrite the table from crossings.csv")
     args = parser.parse_args()
+
+    if args.table:
+        with (OUT / "crossings.csv").open() as handle:
+            rows = [tuple(row.values()) for row in csv.DictReader(handle)]
+        write_table(rows, OUT / "crossings.rst")
+        print(f"wrote {OUT / 'crossings.rst'} from {len(rows)} rows")
+        return 0
 
     OUT.mkdir(parents=True, exist_ok=True)
     config = OUT / "dsm_cross.toml"
@@ -104,6 +161,7 @@ def main():
         writer = csv.writer(handle)
         writer.writerow(["bench", "corner", "row", "value", "unit", "where", "missed"])
         writer.writerows(results)
+    write_table(results, OUT / "crossings.rst")
     failed = [r for r in results if r[3] == "failed" or r[6]]
     print(f"{len(results)} rows, {len(failed)} missed or failed")
     return 0

@@ -10,9 +10,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from scripts import measure  # noqa: E402
 
-NAMES = ["vdd", "clk", "rsti", "p2", "i1p", "i1n"]
+NAMES = ["vdd", "clk", "rsti", "p1", "p2", "i1p", "i1n"]
 
-# The output is read 1 ns before phase 2 falls, ahead of the top-plate switch's charge.
+# The output is read 1 ns before a phase falls, ahead of its switches' charge.
 LEAD = 1e-9
 
 # A step below this is no test of settling.
@@ -23,7 +23,7 @@ WINDOW = 5e-9
 STEP = 0.1e-9
 
 
-def phases(time, p2, rsti, vdd):
+def phases(time, p1, p2, rsti, vdd):
     """Start and end of the first phase 2 after the reset release, and the end of the next phase 1."""
     releases = measure.crossings(time, rsti, vdd / 2, rising=False)
     if releases.size != 1:
@@ -32,7 +32,7 @@ def phases(time, p2, rsti, vdd):
     falls = measure.crossings(time, p2, vdd / 2, rising=False)
     start = measure.first_after(rises, releases[0])
     end = measure.first_after(falls, start)
-    hold = measure.first_after(rises, end)
+    hold = measure.first_after(measure.crossings(time, p1, vdd / 2, rising=False), end)
     return float(releases[0]), start, end, hold
 
 
@@ -72,7 +72,7 @@ def main():
     print(f"reading {time.size} points to {time[-1] * 1e6:.3f} us, VDD {vdd:.3f} V")
 
     # find the integrating phase of the step
-    release, start, end, hold = phases(time, wave["p2"], wave["rsti"], vdd)
+    release, start, end, hold = phases(time, wave["p1"], wave["p2"], wave["rsti"], vdd)
     print(f"reset released at {release * 1e6:.4f} us, phase 2 from {start * 1e6:.4f} to "
           f"{end * 1e6:.4f} us, read again at {hold * 1e6:.4f} us")
 

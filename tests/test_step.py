@@ -9,6 +9,7 @@ PERIOD = 250e-9
 VDD = 1.08
 START = 1000e-9
 CM = 0.25
+GAP = 2e-9
 
 
 def record(step, tau, rate_p=None, rate_n=None, dt=0.1e-9):
@@ -16,6 +17,7 @@ def record(step, tau, rate_p=None, rate_n=None, dt=0.1e-9):
     time = np.arange(0.0, START + 1.5 * PERIOD + 2e-9, dt)
     phase = np.mod(time, PERIOD)
     p2 = np.where(phase < PERIOD / 2, VDD, 0.0)
+    p1 = np.where((phase >= PERIOD / 2 + GAP) & (phase < PERIOD - GAP), VDD, 0.0)
     rsti = np.where(time < START - 100e-9, VDD, 0.0)
 
     # the output moves from the first phase 2 after the release on
@@ -26,7 +28,7 @@ def record(step, tau, rate_p=None, rate_n=None, dt=0.1e-9):
             shares.append(1.0 - np.exp(-elapsed / tau))
         else:
             shares.append(np.clip(elapsed * rate / abs(step / 2), 0.0, 1.0))
-    names = {"vdd": np.full(time.size, VDD), "clk": np.zeros(time.size), "rsti": rsti, "p2": p2,
+    names = {"vdd": np.full(time.size, VDD), "clk": np.zeros(time.size), "rsti": rsti, "p1": p1, "p2": p2,
              "i1p": CM + step / 2 * shares[0], "i1n": CM - step / 2 * shares[1]}
     return time, names
 
@@ -48,12 +50,12 @@ def run(tmp_path, monkeypatch, capsys, time, names):
 
 
 def test_exponential_settling_known_error(tmp_path, monkeypatch, capsys):
-    # 20 ns time constant: read 1 ns before the 125 ns phase ends, final 1 ns before the next
+    # 20 ns time constant: read 1 ns before the 125 ns phase ends, final 1 ns before phase 1 ends
     print("settling a 0.3 V step with a 20 ns time constant")
     time, names = record(0.3, 20e-9)
     figures = run(tmp_path, monkeypatch, capsys, time, names)
     end = np.exp(-124e-9 / 20e-9)
-    final = np.exp(-249e-9 / 20e-9)
+    final = np.exp(-(PERIOD - GAP - 1e-9) / 20e-9)
     expected = (end - final) / (1.0 - final) * 100.0
     assert figures["settle_error_pct"] == pytest.approx(expected, rel=0.02)
     assert 0.1 < figures["settle_error_pct"] < 0.3
@@ -156,3 +158,25 @@ def test_kick_against_the_step_is_ignored(tmp_path, monkeypatch, capsys):
     names["i1n"] = CM - moved
     figures = run(tmp_path, monkeypatch, capsys, time, names)
     assert figures["slew_vus"] == pytest.approx(5.0, rel=0.02)
+
+
+def test_kick_after_phase_one_is_ignored(tmp_path, monkeypatch, capsys):
+    # phase 1's switches throw the output 20 mV when they open, after the next stage has sampled
+    print("a 20 mV kick when phase 1 falls")
+    clean = run(tmp_path, monkeypatch, capsys, *record(0.3, 20e-9))["settle_error_pct"]
+    time, names = record(0.3, 20e-9)
+    kicked = time > START + PERIOD - GAP
+    names["i1p"] = names["i1p"] + np.where(kicked, 0.01, 0.0)
+    names["i1n"] = names["i1n"] - np.where(kicked, 0.01, 0.0)
+    figures = run(tmp_path, monkeypatch, capsys, time, names)
+    assert figures["settle_error_pct"] == pytest.approx(clean, rel=1e-3)
+
+
+def test_missing_phase_one_fails(tmp_path, monkeypatch, capsys):
+    print("phase 1 never falls after the step")
+    time, names = record(0.3, 20e-9)
+    names["p1"] = np.zeros(time.size)
+    write(tmp_path / "integ1_step.txt", time, names)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError):
+        step_post.main()
