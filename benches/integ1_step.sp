@@ -82,7 +82,7 @@ xgaten sumn 0 cparasitic c=35f
 .control
 * drop the record of an earlier run
 shell rm -f integ1_step.txt
-save v(vdd) v(clk) v(rsti) v(p2) v(i1p) v(i1n)
+save v(vdd) v(clk) v(rsti) v(p1) v(p2) v(i1p) v(i1n)
 run
 wrdata integ1_step.txt v(vdd) v(clk) v(rsti) v(p1) v(p2) v(i1p) v(i1n)
 .endc

@@ -111,25 +111,25 @@ top of each script.
 
 The picture is made by `make plots` from the GDS that `make layout` writes.
 
-| Cell | Area (um2) | Extracted wiring (fF) | DRC | LVS | In the sign-off |
-|---|---|---|---|---|---|
-| ota1 | 8,823 | 841 | clean | match | `signoff/integ1.toml` |
-| array1 | 24,703 | 978 | clean | match | not yet |
+| Cell | Area (um2) | Extracted wiring (fF) | DRC | LVS |
+|---|---|---|---|---|
+| ota1 | 8,823 | 841 | clean | match |
+| array1 | 27,967 | 921 | clean | match |
 
 In ota1 the input pair and the PMOS output loads are common-centroid, and the first-stage loads,
 output devices, nulling resistors and capacitors are mirrored about the centre line. The unit
 capacitors of array1 stand in mirrored rows inside a ring of dummies whose plates are tied to VSS,
 so each group of eight units (sampling and integrating, P and N) has its centroid at the array's
 centre. Every unit's bottom plate is wired alike, and VSS shield tracks separate the reference,
-input, gate and output buses.
+input, gate and output buses. The bootstrapped gate tracks keep 2.6 um from every neighbour,
+because their wire load takes charge from the boost capacitor.
 
-`signoff run signoff/integ1.toml` runs DRC in the kit's KLayout deck, LVS in Magic and netgen, and
-the first integrator's loop with ota1 extracted (SIGNOFF PASS, integ1_bw above). The OTA's output
-wire estimates sit in `spice/integ1.spice`, so the schematic OTA that `signoff/dsm.toml` simulates
-keeps them. array1 passed DRC and LVS in a hand run of the same checks, but with its extracted
-netlist a 2 LSB step of the first integrator at ss_cold left 16.9 % of the step at the end of its
-phase, against 0.41 % with its schematic, so it stays out of the sign-off until the cause is found
-(`doc/failures.rst`). No modulator bench simulates either layout yet.
+Both configurations simulate the two cells from their extracted netlists (wire capacitance, no
+wire resistance). `signoff run signoff/integ1.toml` runs DRC in the kit's KLayout deck, LVS in
+Magic and netgen, and the first integrator's loop (integ1_bw), and plants a layout fault (half of
+ota1's output-load fingers gated from IB), which LVS catches. In `signoff/dsm.toml` every block
+bench and every whole-modulator run uses the same extracted cells. The wire estimates between the
+OTA and the array sit in `spice/integ1.spice`.
 
 ## Switches
 
