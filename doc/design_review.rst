@@ -145,10 +145,11 @@ a row, whether it is mended yet or not.
    * - C5
      - OTA1 slew of 9.3 V/us at ss_cold against 10 V/us.
      - may cost settling
-     - Not mended. The largest step of the stable loop (2 LSB) leaves 0.41 % of the step at the end
-       of its phase at ss_cold (code 7, 8.3 V/us), a small linear gain error of the first integrator.
-       The faster OTA of the C2 attempt settled to 0.08 % but failed the modulator at ss_cold.
-     - integ1_step at ss_cold, DAC at codes 0 and 7 (`make step`, schematic). No row yet.
+     - Shown to settle. With ota1 and array1 extracted, the largest step of the stable loop (2 LSB)
+       leaves 0.32 % (code 0) and 0.43 % (code 7) of the step at the end of the phase at ss_cold,
+       read before phase 1 falls, when the next stage samples it. The slower output slews at 6.6 to
+       6.8 V/us, and the residue acts as a small error in the first integrator's gain. The faster OTA of the C2 attempt failed the modulator at ss_cold (design failures).
+     - integ1_step at ss_cold, DAC at codes 0 and 7 (`make step`, extracted core).
    * - C6
      - The loop is released 24 clocks after BIAS_OK, and READY rose at clock 80.
      - costs margin on startup

@@ -31,16 +31,16 @@ CROSSINGS = [
     ("ff_hot_rc_wcs", "ff", 1.32, 85, "wcs", "wcs"),
 ]
 
-# block, its shortest bench
+# block, its shortest bench, printed figures to take where no row judges the bench
 BENCHES = [
-    ("ota1", "ota1_dc"),
-    ("array1 and ota1", "integ1_loop"),
-    ("array2 and ota2", "integ2_loop"),
-    ("bias", "bias_start"),
-    ("summer, comparator, ladder", "quant"),
-    ("clkgen and bootstraps", "clk_gen"),
-    ("dacdrive", "dac_drift"),
-    ("whole modulator in power-down", "dsm_pd"),
+    ("ota1", "ota1_dc", []),
+    ("array1 and ota1", "integ1_loop", []),
+    ("array2 and ota2", "integ2_loop", []),
+    ("bias", "bias_start", []),
+    ("summer, comparator, ladder", "quant", ["th_error_mv", "delay_ns"]),
+    ("clkgen and bootstraps", "clk_gen", []),
+    ("dacdrive", "dac_drift", []),
+    ("whole modulator in power-down", "dsm_pd", []),
 ]
 
 
@@ -56,23 +56,47 @@ def write_config(path, base):
     path.write_text(text)
 
 
-def run_one(config, bench, corner):
-    """Run one bench at one corner in its own folder and return its judged rows."""
+def run_one(config, bench, corner, figures):
+    """Run one bench at one corner in its own folder, keep its log and return its rows."""
     folder = OUT / bench / corner
     command = ["signoff", "sim", str(config), bench, "--corner", corner, "--out", str(folder)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (OUT / bench).mkdir(parents=True, exist_ok=True)
-    (OUT / bench / f"{corner}.log").write_text(result.stdout + result.stderr)
-    values = folder / "spec" / "values.csv"
-    if not values.exists():
-        return [(bench, corner, "run", "failed", "", f"no values.csv, exit {result.returncode}", "failed")]
+    (OUT / bench / f"{corner}.log").write_text(result.stdout + result.stderr + f"exit {result.returncode}\n")
+    return collect(bench, corner, figures)
+
+
+def printed_figures(lines, bench, corner, names):
+    """Take named figures from the bench's summary line, where no row judges them."""
+    summary = [line for line in lines if line.startswith(f"{bench} {corner}:")]
+    if len(summary) != 1:
+        return [(bench, corner, "run", "failed", "", "no summary line", "failed")]
+    pairs = dict(item.strip().split("=", 1) for item in summary[0].split(":", 1)[1].split(", ") if "=" in item)
     rows = []
-    with values.open() as handle:
-        for row in csv.DictReader(handle):
-            rows.append((bench, corner, row["row"], row["value"], row["unit"], row["where"]))
+    for name in names:
+        if name not in pairs:
+            rows.append((bench, corner, name, "failed", "", "not printed", "failed"))
+        else:
+            rows.append((bench, corner, name, pairs[name], "", corner, ""))
+    return rows
+
+
+def collect(bench, corner, figures):
+    """Read the judged rows of one run, or its printed figures where no row judges it."""
+    log = OUT / bench / f"{corner}.log"
+    if not log.exists():
+        return [(bench, corner, "run", "failed", "", "no log", "failed")]
+    lines = log.read_text().splitlines()
+    values = OUT / bench / corner / "spec" / "values.csv"
+    rows = []
+    if values.exists():
+        with values.open() as handle:
+            for row in csv.DictReader(handle):
+                rows.append((bench, corner, row["row"], row["value"], row["unit"], row["where"]))
+    if not rows and figures:
+        return printed_figures(lines, bench, corner, figures)
     if not rows:
         return [(bench, corner, "run", "failed", "", "no row judged", "failed")]
-    lines = result.stdout.splitlines()
     judged = []
     for row in rows:
         missed = [line for line in lines if line.startswith(f"row {row[2]},") and "missed" in line]
@@ -132,12 +156,13 @@ def main():
     parser = argparse.ArgumentParser(description="run the block benches at the crossings")
     parser.add_argument("--jobs", type=int, default=2, help="simulations at once")
     parser.add_argument("--bench", action="append", help="only these benches")
-    parser.add_argument("--table", action="store_true", help="only rewrite the table from crossings.csv")
+    parser.add_argument("--table", action="store_true", help="only rewrite the table from the kept runs")
     args = parser.parse_args()
 
+    benches = [entry for entry in BENCHES if not args.bench or entry[1] in args.bench]
+    jobs = [(bench, name, figures) for _, bench, figures in benches for name, *_ in CROSSINGS]
     if args.table:
-        with (OUT / "crossings.csv").open() as handle:
-            rows = [tuple(row.values()) for row in csv.DictReader(handle)]
+        rows = [row for job in jobs for row in collect(*job)]
         write_table(rows, OUT / "crossings.rst")
         print(f"wrote {OUT / 'crossings.rst'} from {len(rows)} rows")
         return 0
@@ -145,8 +170,6 @@ def main():
     OUT.mkdir(parents=True, exist_ok=True)
     config = OUT / "dsm_cross.toml"
     write_config(config, ROOT / "signoff" / "dsm.toml")
-    benches = [b for _, b in BENCHES if not args.bench or b in args.bench]
-    jobs = [(bench, name) for bench in benches for name, *_ in CROSSINGS]
     print(f"running {len(jobs)} bench runs, {args.jobs} at once")
 
     results = []
