@@ -23,10 +23,10 @@ C {lab_pin.sym} -20 -200 0 0 {name=l12 sig_type=std_logic lab=GATE}
 C {lab_pin.sym} 20 -170 0 1 {name=l13 sig_type=std_logic lab=T}
 C {lab_pin.sym} 20 -200 0 1 {name=l14 sig_type=std_logic lab=T}
 T {recharge top plate to VDD, off once GATE is above VDD, well on T} 40 -165 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=CB model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=CB model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -30 3 0 {name=l15 sig_type=std_logic lab=T}
 C {lab_pin.sym} 200 30 1 0 {name=l16 sig_type=std_logic lab=B}
-T {boost capacitor 150 fF, five times the switch gate load} 215 -10 0 0 0.2 0.2 {}
+T {boost capacitor 290 fF, about 2.5 times the drawn gate net with its switches} 215 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=MTOP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -230 0 1 {name=l17 sig_type=std_logic lab=T}
 C {lab_pin.sym} 380 -200 0 0 {name=l18 sig_type=std_logic lab=X}

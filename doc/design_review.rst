@@ -139,8 +139,11 @@ a row, whether it is mended yet or not.
        common mode but kicked the summer node by 300 to 435 mV and missed a quarter-step threshold
        error, so it was not landed. A second attempt with a preamplifier ahead of each latch cut the
        kick to 8 to 16 mV and met a quarter step at tt, ss_cold and two mismatch samples, but missed
-       at ff_hot (9.6 % FS), so it was not landed either (design failures, Quantizer). The landed
-       thresholds are about 1.5 times too wide at tt against the real VCMI.
+       at ff_hot (9.6 % FS), so it was not landed either. A third attempt (threshold nodes reset to
+       VCMI behind the preamplifiers) met a quarter step at tt, ss_cold, ff_hot and two tt mismatch
+       samples (worst 6.47 % FS), but the whole modulator has not yet run with it, so it is not
+       landed (design failures, Quantizer). The landed thresholds are about 1.5 times too wide at
+       tt against the real VCMI.
      - The quantizer bench with mismatch samples and its own row, not landed yet.
    * - C5
      - OTA1 slew of 9.3 V/us at ss_cold against 10 V/us.

@@ -83,6 +83,19 @@ Quantizer
   the taps at 0.36 V the outer thresholds were 9 % FS narrow at ss_cold, where the summer sits 0.11 V
   below them. Taps that follow VCMI are the next step. With the ladder's bottom on VSS the thresholds
   scale with VREFP rather than VREFP - VREFN, which that step must also mend.
+- A third attempt (not landed) put the first attempt's threshold nodes behind the second attempt's
+  preamplifiers. Seven nodes are reset to VCMI with the summer node and moved in phase 1, through
+  146 fF capacitors, by tap differences of a ladder between VREFP and VREFN, so the thresholds follow
+  VREFP - VREFN and centre on the summer's common mode. Each preamplifier tail carries a summer node
+  and the threshold node of the same side, so both pairs sit near balance at every threshold. In the
+  quantizer bench (schematic) the common-mode gap fell to within 10 mV at every corner, the kick on
+  the summer node was 2 to 26 mV, and the worst threshold error was 1.12 % FS at tt, 2.46 % FS at
+  ss_cold, 0.22 % FS at ff_hot and 2.90 and 6.47 % FS in two mismatch samples at tt, against a
+  quarter step (7.1 % FS), at 19.2 uW. Doubling the preamplifier inputs to 4u/1u moved the worse
+  sample only from 6.92 to 6.47 % FS, and the ladder's tap-ratio sigma is about 1 %, so the cause of
+  that sample's margin is not known. The quantizer's ports change (P1, P2, P2E and VCMI are added),
+  and the whole modulator, the loop benches and the power-down current have not yet been run with
+  it, so it is not landed.
 - The whole modulator's transient stopped at its first step with "timestep too small", because the SR
   latch of each comparator held a metastable state in the operating point. Power-down now clears the
   latch.
@@ -185,7 +198,27 @@ Layout
   The gate tracks now keep 2.6 um from every neighbour and a VSS join runs between the gates and the
   outputs. The gate nets extract to 45 to 48 fF, and GSP rises 0.63 V above its input at ss_cold
   (0.83 V with the schematic), so the boost capacitor has less margin than it was sized for.
+- With the drawn array in every bench, dac_drift read -0.58 % FS a clock at ss_cold, code 0, against
+  a limit of 0.5 % FS, and at the crossing of ss transistors at 1.08 V and -20 C with best-case
+  capacitors it read -13.8 % FS (code 0) and +9.5 % FS (code 7). The boost capacitor of 150 fF was
+  sized for the schematic's 30 fF of gate load. Against the drawn gate net of 45 to 48 fF with its
+  switches it lifted the gates too little at ss_cold, and with best-case capacitors the boost
+  capacitor shrinks while the wiring does not. The boost capacitor is now 14 x 14 um (about 290 fF).
 - The step bench first read the final value in the non-overlap gap after phase 1, where the opening
   phase-1 switches kick the output by up to 6 mV on the extracted array, and a first gate-track fix
   read 2.5 % at code 0 for that reason. The final value is now read before phase 1 falls, when the
   next stage samples it.
+
+Whole modulator
+---------------
+
+- The first transistor-level sine record (tt, -6 dBFS, 512 clocks, ota1 extracted) gave an SNDR of
+  45.7 dB. Its spectrum is shaped by about 40 dB a decade above 200 kHz but flat at about -62 dBFS a
+  bin below 100 kHz, with no harmonic, as a white error of about 0.9 % FS rms at the input would give.
+  Its cause is not found. The first suspect is the quantizer, whose thresholds are about 1.5 times too wide at tt
+  (see Quantizer): in the dsm_tran runs at ss_cold the codes step between 0 and 4 at level -0.5 and
+  between 3 and 7 at level 0.5, where a loop with ideal thresholds steps between two neighbouring
+  codes. Others are the transient's tolerances (relative tolerance 5e-3 on charge held by floating
+  capacitors), charge from the sampling and DAC switches that varies from clock to clock, and the
+  references' settling under the DAC's load.
+

@@ -100,6 +100,18 @@ Started from a 100 us supply ramp with PD low (`make ramp CORNER=tt`, level 0.5,
 modulator raised READY 2.6 us before VDD reached 90 % of its final value, and the mean of the 32
 clocks from READY lay within 0.29 % FS of the mean of the next 100 clocks.
 
+A -6 dBFS sine of 23.4 kHz (bin 3 of 512 clocks) at tt gave an SNDR of 45.7 dB in 100 kHz
+(`make sine CORNER=tt`, one run of the design with ota1 extracted and array1 as schematic, logic
+through d_cosim, about 80 CPU minutes). The spectrum below is drawn by `scripts/plot_spectrum.py`
+from the codes that run saved.
+
+![Output spectrum at tt, -6 dBFS](doc/sine_spectrum.png)
+
+The quantization noise rises by about 40 dB a decade above 200 kHz, as a second-order loop's
+should, but below 100 kHz the floor is flat at about -62 dBFS a bin and holds no harmonic, far
+above a second-order loop's quantization noise. Its cause is not found yet. The quantizer's
+thresholds, about 1.5 times too wide, are the first suspect (design failures, Whole modulator).
+
 ## Layout
 
 The first integrator's OTA and capacitor array are drawn in Magic by two short Tcl scripts,
@@ -179,7 +191,7 @@ These targets run longer records outside CI, at one corner each:
 | `make ramp CORNER=tt` | dsm_ramp | start-up from a 100 us supply ramp with PD low |
 | `make step` | integ1_step | the first integrator's 2 LSB step at ss_cold, codes 0 and 7 |
 | `make switches` | switch_ron | the on-resistance of every switch type at ss_cold |
-| `make crossings` | the block benches | each block at the crossings of the supply, temperature, process and passive corners (not run yet) |
+| `make crossings` | the block benches | each block at the crossings of the supply, temperature, process and passive corners (doc/crossings.rst) |
 
 ## Simulation time
 
