@@ -149,7 +149,7 @@ a row, whether it is mended yet or not.
      - OTA1 slew of 9.3 V/us at ss_cold against 10 V/us.
      - may cost settling
      - Shown to settle. With ota1 and array1 extracted, the largest step of the stable loop (2 LSB)
-       leaves 0.32 % (code 0) and 0.43 % (code 7) of the step at the end of the phase at ss_cold,
+       leaves 0.33 % (code 0) and 0.43 % (code 7) of the step at the end of the phase at ss_cold,
        read before phase 1 falls, when the next stage samples it. The slower output slews at 6.6 to
        6.8 V/us, and the residue acts as a small error in the first integrator's gain. The faster OTA of the C2 attempt failed the modulator at ss_cold (design failures).
      - integ1_step at ss_cold, DAC at codes 0 and 7 (`make step`, extracted core).
@@ -190,8 +190,8 @@ a row, whether it is mended yet or not.
      - About 4.5 s of CPU a clock at tt.
      - costs the CI aim
      - Not mended. The step may grow to 2 ns between bursts, but each clock still takes about 266
-       steps, 145 of them in the bursts after the two edges. The clean-clone CI run took 71 minutes
-       on 8 cores against the 60-minute aim.
+       steps, 145 of them in the bursts after the two edges. The clean-clone CI run with the drawn
+       core extracted took 69 minutes on 8 cores against the 60-minute aim.
      - The README benchmark.
 
 Review of the second landing

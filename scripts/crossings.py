@@ -85,7 +85,7 @@ def collect(bench, corner, figures):
     """Read the judged rows of one run, or its printed figures where no row judges it."""
     log = OUT / bench / f"{corner}.log"
     if not log.exists():
-        return [(bench, corner, "run", "failed", "", "no log", "failed")]
+        return [(bench, corner, "run", "not run", "", "no log", "")]
     lines = log.read_text().splitlines()
     values = OUT / bench / corner / "spec" / "values.csv"
     rows = []
@@ -134,8 +134,15 @@ def write_table(rows, path):
         key = (bench, row)
         if key not in order:
             order.append(key)
-        text = value if value == "failed" else f"{float(value):.4g}"
-        if missed or value == "failed":
+        low, high, _ = limits.get(row, (None, None, ""))
+        if value in ("failed", "not run"):
+            text = value
+        else:
+            text = f"{float(value):.4g}"
+            outside = (low is not None and float(value) < low) or (high is not None and float(value) > high)
+            if outside or (missed and low is None and high is None):
+                text += " *"
+        if value == "failed":
             text += " *"
         previous = cells.get((key, corner))
         cells[(key, corner)] = text if previous is None else f"{previous}, {text}"

@@ -43,66 +43,67 @@ for `(2k - 7) / 7` of full scale, and full scale is 0.6 V differential peak.
 
 ## Results
 
-Every figure in the first table comes from the schematic with estimated wire loads, in `signoff sim`
-runs of this design on one bench, one run each, except the one row marked extracted. Each names its
-bench. Rows that are not met, and the reason, are listed in `signoff/pending`.
+The first three columns come from the clean-clone `.ci/run` of this design, in which every bench
+simulates ota1 and array1 from their extracted netlists (wire capacitance) and the other blocks as
+schematics with estimated wire loads. The last column repeats ss_cold from earlier `signoff sim`
+runs with the first integrator's schematic, for comparison. Each row names its bench. Rows that are
+not met, and the reason, are listed in `signoff/pending`.
 
-| Figure | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|
-| OTA1 DC gain (dB) | 57.8 | 58.5 | 57.8 | ota1_dc |
-| First integrator closed-loop bandwidth (MHz) | 22.3 | 13.8 | 39.2 | integ1_loop |
-| First integrator closed-loop bandwidth, ota1 extracted (MHz) | 22.4 | 14.3 | 37.4 | integ1_loop in `signoff/integ1.toml` |
-| First integrator phase margin, integrating / hold (deg) | 74.9 / 73.4 | 80.1 / 80.9 | 68.4 / 63.2 | integ1_loop |
-| First integrator common-mode phase margin (deg) | 119.9 | 115.0 | 121.0 | integ1_loop |
-| First integrator error after a 2 LSB step, code 7 (%) | | 0.41 | | integ1_step (`make step`) |
-| Second integrator phase margin, integrating / hold (deg) | 75.2 / 71.7 | 78.8 / 77.4 | 70.3 / 64.3 | integ2_loop |
-| Second integrator common-mode phase margin (deg) | 119.2 | 118.6 | 119.1 | integ2_loop |
-| Bias settling after a 1 us supply ramp (us) | 1.39 | 1.95 | 0.39 | bias_start |
-| BIAS_OK after the bias settles, 1 us ramp (us) | 0.83 | 2.50 | 0.18 | bias_start |
-| In-band input noise at 85 C, estimated from .noise (uV rms) | 48.5 | 46.1 | 51.1 | noise |
-| Power-down current at 85 C (uA) | 0.344 | 0.069 | 1.724 | dsm_pd |
-| P1E ahead of P1 / P2E ahead of P2 (ns) | 0.50 / 0.53 | 0.69 / 0.76 | 0.40 / 0.42 | clk_gen |
-| Bootstraps off before the other phase, 1 to 2 / 2 to 1 (ns) | 0.82 / 0.88 | 1.21 / 1.19 | 0.67 / 0.68 | clk_gen |
-| P2D after the last DWA bit (ns) | 1.06 | 1.03 | 1.23 | clk_gen |
-| P2D falling after P2 (ns) | 0.18 | 0.29 | 0.13 | clk_gen |
-| First integrator drift, DAC held at code 0 / 7 (% FS a clock) | -0.073 / -0.125 | -0.062 / -0.124 | -0.093 / -0.126 | dac_drift |
+| Figure | tt | ss_cold | ff_hot | ss_cold, schematic core | Bench |
+|---|---|---|---|---|---|
+| OTA1 DC gain (dB) | 57.8 | 58.5 | 57.8 | 58.5 | ota1_dc |
+| First integrator closed-loop bandwidth (MHz) | 21.4 | 13.8 | 35.0 | 13.8 | integ1_loop |
+| First integrator phase margin, integrating / hold (deg) | 69.9 / 64.2 | 74.9 / 71.3 | 63.4 / 54.9 | 80.1 / 80.9 | integ1_loop |
+| First integrator common-mode phase margin (deg) | 117.4 | 114.5 | 117.5 | 115.0 | integ1_loop |
+| First integrator error after a 2 LSB step, code 0 / 7 (%) | | 0.33 / 0.43 | | - / 0.41 | integ1_step (`make step`) |
+| Second integrator phase margin, integrating / hold (deg) | 75.2 / 71.7 | 78.8 / 77.2 | 70.3 / 64.2 | 78.8 / 77.4 | integ2_loop |
+| Second integrator common-mode phase margin (deg) | 119.1 | 118.6 | 119.1 | 118.6 | integ2_loop |
+| Bias settling after a 1 us supply ramp (us) | 1.39 | 1.95 | 0.39 | 1.95 | bias_start |
+| BIAS_OK after the bias settles, 1 us ramp (us) | 0.83 | 2.50 | 0.17 | 2.50 | bias_start |
+| In-band input noise at 85 C, estimated from .noise (uV rms) | 45.9 | 43.9 | 47.9 | 46.1 | noise |
+| Power-down current at 85 C (uA) | 0.345 | 0.070 | 1.727 | 0.069 | dsm_pd |
+| P1E ahead of P1 / P2E ahead of P2 (ns) | 0.53 / 0.56 | 0.74 / 0.80 | 0.42 / 0.45 | 0.69 / 0.76 | clk_gen |
+| Bootstraps off before the other phase, 1 to 2 / 2 to 1 (ns) | 0.78 / 0.88 | 1.09 / 1.21 | 0.60 / 0.68 | 1.21 / 1.19 | clk_gen |
+| P2D after the last DWA bit (ns) | 1.04 | 1.36 | 1.05 | 1.03 | clk_gen |
+| P2D falling after P2 (ns) | 0.20 | 0.31 | 0.14 | 0.29 | clk_gen |
+| First integrator drift, DAC held at code 0 / 7 (% FS a clock) | -0.158 / -0.207 | -0.131 / -0.197 | -0.193 / -0.220 | -0.062 / -0.124 | dac_drift |
 
-The noise comes from the first cut's runs (its deck and circuit are unchanged). In the
-clock bench the logic is its kit-cell netlist, so the DWA selection arrives with its own delay,
-and the input steps between -1 and +1 of full scale every clock, so that every DWA bit moves with
-at least half a step of comparator overdrive.
+The step row comes from `make step` runs outside CI (the schematic core's at code 7 only, from an
+earlier run). In the clock bench the logic is its kit-cell netlist, so the DWA selection
+arrives with its own delay, and the input steps between -1 and +1 of full scale every clock, so that
+every DWA bit moves with at least half a step of comparator overdrive.
 
 The whole modulator converts on transistors at every corner. Each of the 13 runs of dsm_tran
 that `signoff run` makes reached its last clock (296) in the clean-clone `.ci/run` of this design
-(schematic, logic through d_cosim). Start-up error is the mean of clocks 64 to 95 against the
-mean of clocks 96 to 295, mean error that mean against the ideal level, and READY the first clock
-at which it is high.
+(ota1 and array1 extracted, logic through d_cosim). Start-up error is the mean of clocks 64 to 95
+against the mean of clocks 96 to 295, mean error that mean against the ideal level, and READY the
+first clock at which it is high.
 
 | Run | Start-up error (% FS) | Mean error (% FS) | READY (clock) | Power (uW) |
 |---|---|---|---|---|
-| tt, level -0.5 | 0.00 | 0.00 | 50 | 147.1 |
-| tt, level 0 | 0.14 | 0.14 | 50 | 147.8 |
-| tt, level 0.5 | 0.89 | 0.00 | 50 | 147.4 |
-| ss_cold, level -0.5 | 0.14 | 0.14 | 57 | 80.7 |
-| ss_cold, level 0 | 0.29 | 0.29 | 57 | 81.6 |
-| ss_cold, level 0.5 | 1.04 | 0.14 | 57 | 81.2 |
-| ff_hot, level -0.5 | 0.14 | 0.14 | 45 | 310.4 |
-| ff_hot, level 0 | 0.00 | 0.00 | 45 | 311.1 |
-| ff_hot, level 0.5 | 0.75 | 0.14 | 45 | 310.6 |
-| tt mismatch sample 1, level -0.5 | 0.89 | 0.00 | 49 | 140.6 |
-| tt mismatch sample 2, level -0.5 | 0.29 | 0.29 | 50 | 133.2 |
-| tt mismatch sample 1, level 0.5 | 0.75 | 0.14 | 49 | 140.9 |
-| tt mismatch sample 2, level 0.5 | 1.32 | 0.43 | 50 | 133.7 |
+| tt, level -0.5 | 0.29 | 0.29 | 50 | 145.1 |
+| tt, level 0 | 0.29 | 0.29 | 50 | 145.8 |
+| tt, level 0.5 | 0.14 | 0.14 | 50 | 145.5 |
+| ss_cold, level -0.5 | 1.04 | 0.14 | 57 | 79.0 |
+| ss_cold, level 0 | 0.75 | 0.14 | 57 | 77.6 |
+| ss_cold, level 0.5 | 0.75 | 0.14 | 57 | 79.6 |
+| ff_hot, level -0.5 | 0.29 | 0.29 | 45 | 308.1 |
+| ff_hot, level 0 | 0.14 | 0.14 | 45 | 308.7 |
+| ff_hot, level 0.5 | 0.14 | 0.14 | 45 | 308.3 |
+| tt mismatch sample 1, level -0.5 | 0.61 | 0.29 | 49 | 140.3 |
+| tt mismatch sample 2, level -0.5 | 0.29 | 0.29 | 50 | 132.9 |
+| tt mismatch sample 1, level 0.5 | 0.14 | 0.14 | 49 | 140.7 |
+| tt mismatch sample 2, level 0.5 | 0.29 | 0.29 | 50 | 133.3 |
 
-The power row of the specification is judged at tt and level 0 (147.8 uW against 400 uW).
+The power row of the specification is judged at tt and level 0 (145.8 uW against 400 uW).
 
 Started from a 100 us supply ramp with PD low (`make ramp CORNER=tt`, level 0.5, schematic), the
 modulator raised READY 2.6 us before VDD reached 90 % of its final value, and the mean of the 32
 clocks from READY lay within 0.29 % FS of the mean of the next 100 clocks.
 
 A -6 dBFS sine of 23.4 kHz (bin 3 of 512 clocks) at tt gave an SNDR of 45.7 dB in 100 kHz
-(`make sine CORNER=tt`, one run of the design with ota1 extracted and array1 as schematic, logic
-through d_cosim, about 80 CPU minutes). The spectrum below is drawn by `scripts/plot_spectrum.py`
+(`make sine CORNER=tt`, one run of commit 7711472: ota1 extracted, array1 as schematic, the
+earlier 150 fF boost capacitor, logic through d_cosim, about 80 CPU minutes). The spectrum below is drawn by `scripts/plot_spectrum.py`
 from the codes that run saved.
 
 ![Output spectrum at tt, -6 dBFS](doc/sine_spectrum.png)
@@ -203,7 +204,7 @@ phases. The 13 runs of `signoff run` need about 7.5 CPU hours, so they alone hol
 an hour. The sine bench needs 576 clocks, about 70 CPU minutes a corner, so `make sine CORNER=tt`
 runs it outside CI, as `make ramp CORNER=tt` does with the start from a 100 us supply ramp.
 
-The clean-clone `.ci/run` of this design took 71 minutes on this 8-core machine with one block
-bench of other work running beside it, against the 60-minute aim. Its 13 dsm_tran runs took 2,301 to
-2,463 s each with eight at once and 1,710 to 1,801 s with five at once, and every one reached its
-last clock with the figures of the table above.
+The clean-clone `.ci/run` of this design took 69 minutes on this 8-core machine, against the
+60-minute aim. Its 13 dsm_tran runs, with ota1 and array1 extracted, took 2,183 to 2,318 s each with
+eight at once (7.4 to 7.8 s a clock) and 1,726 to 1,797 s with five at once, and every one reached
+its last clock with the figures of the table above.
