@@ -136,14 +136,12 @@ def write_table(rows, path):
             order.append(key)
         low, high, _ = limits.get(row, (None, None, ""))
         if value in ("failed", "not run"):
-            text = value
+            text = value + (" *" if value == "failed" else "")
         else:
             text = f"{float(value):.4g}"
             outside = (low is not None and float(value) < low) or (high is not None and float(value) > high)
             if outside or (missed and low is None and high is None):
                 text += " *"
-        if value == "failed":
-            text += " *"
         previous = cells.get((key, corner))
         cells[(key, corner)] = text if previous is None else f"{previous}, {text}"
     header = ["Bench", "Row", "Limit"] + corners
