@@ -360,7 +360,7 @@ dac_drift missed at ss_cold, code 0 (-0.58 % FS a clock), and at ss_cold_rc_bcs 
 +9.5 % FS). With best-case capacitors the boost capacitor of the bootstraps shrinks while the drawn
 gate wiring does not, so the sampling switches were barely on. The boost capacitor is now about
 290 fF. With it, dac_drift reads -0.13 and -0.20 % FS at ss_cold and -0.17 and -0.22 % FS at
-ss_cold_rc_bcs (codes 0 and 7, one ``signoff sim`` run each), and the clock generator's margins hold
+ss_cold_rc_bcs (codes 0 and 7, one ``signoff sim`` run each of commit ddd4f6e, extracted core), and the clock generator's margins hold
 at ss_cold and ff_hot (design failures, Layout).
 
 The landed quantizer's worst threshold error reaches 39.5 mV at the summer against a 26 mV step, at

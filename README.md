@@ -45,8 +45,9 @@ for `(2k - 7) / 7` of full scale, and full scale is 0.6 V differential peak.
 
 The first three columns come from the clean-clone `.ci/run` of this design, in which every bench
 simulates ota1 and array1 from their extracted netlists (wire capacitance) and the other blocks as
-schematics with estimated wire loads. The last column repeats ss_cold from earlier `signoff sim`
-runs with the first integrator's schematic, for comparison. Each row names its bench. Rows that are
+schematics with estimated wire loads. The last column repeats ss_cold from `signoff sim` runs of
+earlier commits with the first integrator's schematic, for comparison. No single run made that
+column, and its noise figure comes from the first cut. Each row names its bench. Rows that are
 not met, and the reason, are listed in `signoff/pending`.
 
 | Figure | tt | ss_cold | ff_hot | ss_cold, schematic core | Bench |
@@ -147,7 +148,7 @@ OTA and the array sit in `spice/integ1.spice`.
 ## Switches
 
 `make switches` sweeps the on-resistance of every switch type of the modulator from 0.2 to 1.0 V at
-ss_cold (switch_ron, schematic switch copies, one run). The worst value over the levels that each
+ss_cold (switch_ron, schematic switch copies, one run of commit 7711472). The worst value over the levels that each
 switch passes, and the number of time constants that a half phase of 125 ns holds with its load:
 
 | Switch | Worst on-resistance (kOhm) | Time constants in 125 ns |
