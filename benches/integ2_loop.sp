@@ -15,7 +15,7 @@ xarray VDD 0 VCMI VCMI VCMI P1 P2 P2E 0 VGP VGN LP LN array2
 xsum VDD 0 INP INN CM VCMI VCMI VCMI LP LN GSP GSN GSV P1 P2 P2E SUMP SUMN summer
 * comparators held in power-down: their gates load the summer, and their latches hold no
 * metastable state in the operating point
-xquant VDD 0 VDD 0 SUMP SUMN REFP REFN T0 T1 T2 T3 T4 T5 T6 quantizer
+xquant VDD 0 VDD 0 P1 P2 P2E VCMI SUMP SUMN REFP REFN T0 T1 T2 T3 T4 T5 T6 quantizer
 * bench references and input at the common mode
 vrp REFP 0 0.943
 vrn REFN 0 0.257

@@ -20,7 +20,7 @@ r2b VG2N VCMI 1meg
 r2c O2P VCMI 1meg
 r2d O2N VCMI 1meg
 xsum VDD 0 INP INN CM VCMI OP ON VCMI VCMI GSP GSN 0 P1 P2 P2E SUMP SUMN summer
-xquant VDD 0 VDD 0 SUMP SUMN REFP REFN T0 T1 T2 T3 T4 T5 T6 quantizer
+xquant VDD 0 VDD 0 P1 P2 P2E VCMI SUMP SUMN REFP REFN T0 T1 T2 T3 T4 T5 T6 quantizer
 * bench references and the input at the common mode through 1 kOhm per side
 vrp REFP 0 0.943
 vrn REFN 0 0.257

@@ -1,165 +1,156 @@
-Quantizer thresholds through the summer node
+Quantizer thresholds and kickback behind the summer
 
 .include $ROOT/spice/quantizer.spice
 
-.param vrefp=0.943 vrefn=0.257 vcm=0.6 vcmi=0.3 span=0.66
+* differential test levels at the summer's input, one a comparator
+.param x0=0 x1=0 x2=0 x3=0 x4=0 x5=0 x6=0
+.param vrefp=0.943 vrefn=0.257 vcm=0.6
 
-* supplies and references
-vdd vddq 0 {vdd}
-vddclk vddc 0 {vdd}
-vrp vrp 0 {vrefp}
-vrn vrn 0 {vrefn}
-rrp vrp VREFP 10
-rrn vrn VREFN 10
-vpd pd_src 0 pwl(0 0 75.5u 0 75.51u {vdd})
-vhalf half 0 {vdd/2}
-rpd pd_src PD 1k
+* supply, references through 10 ohm, reference decoupling
+vdd vdd 0 {vdd}
+vrp0 rp0 0 {vrefp}
+rrp rp0 vrefp 10
+vrn0 rn0 0 {vrefn}
+rrn rn0 vrefn 10
+vcm0 cm0 0 {vcm}
+rcm cm0 vcm 10
+xdecap 0 vrefp vrefn vcm decap
 
-* clocks from kit buffers, period 250 ns
-* LATCH rises 123 ns into the period, as P1E falls, and P2 resets the summer from 130 ns.
-vlatch latch_src 0 pulse(0 {vdd} 122.5n 0.5n 0.5n 127n 250n)
-xbuflatch LATCH latch_src vddc 0 sg13g2_buf_1
-vp2 p2_src 0 pulse(0 {vdd} 129n 0.5n 0.5n 114n 250n)
-xbufp2 P2 p2_src vddc 0 sg13g2_buf_1
+* bias block for VCMI at the corner, OTA bias diodes as its loads
+* The bias stays powered, so the operating point finds it running and no start-up is simulated.
+xbias vdd 0 0 vcmi ibota1 ibota2 bias_ok bias
+xmib1 ibota1 ibota1 vdd vdd sg13_lv_pmos w=4u l=1u
+xmib2 ibota2 ibota2 vdd vdd sg13_lv_pmos w=4u l=1u
 
-* input sweep, differential bottom-plate amplitude
-* The ramp holds at its low end for two periods, rises over 150 periods and falls over 150.
-vramp ramp 0 pwl(0 {-span} 500n {-span} 38u {span} 75.5u {-span})
-vwindow window 0 pulse(0 1 2n 1n 1n 127n 250n)
-bbpp bpp_src 0 v = {vcm} + 0.5*v(ramp)*v(window)
-bbpn bpn_src 0 v = {vcm} - 0.5*v(ramp)*v(window)
-rbpp bpp_src BPP 1k
-rbpn bpn_src BPN 1k
-vrest rest_src 0 {vcm}
-rrestp rest_src RESTP 1k
-rrestn rest_src RESTN 1k
+* clock and power-down from kit buffers on their own supply
+* PD clears the SR latches before the first clock, then falls at 50 ns. CLK rises at 200 ns.
+vddb vddb 0 {vdd}
+vclk clk0 0 pulse(0 {vdd} 200n 0.2n 0.2n 124.8n 250n)
+xclkbuf clk clk0 vddb 0 sg13g2_buf_4
+vpd pd0 0 pwl(0 {vdd} 50n {vdd} 50.2n 0)
+xpdbuf pd pd0 vddb 0 sg13g2_buf_1
+xclock vdd 0 clk pd clkg p1 p1b p1e p2 p2b p2e p2d p2db latch clkgen
 
-* summer node, three 2-unit capacitors a side
-xcpa BPP SUMP cap_cmim w=7.5e-6 l=7.5e-6 m=2
-xcpb RESTP SUMP cap_cmim w=7.5e-6 l=7.5e-6 m=2
-xcpc RESTP SUMP cap_cmim w=7.5e-6 l=7.5e-6 m=2
-xcna BPN SUMN cap_cmim w=7.5e-6 l=7.5e-6 m=2
-xcnb RESTN SUMN cap_cmim w=7.5e-6 l=7.5e-6 m=2
-xcnc RESTN SUMN cap_cmim w=7.5e-6 l=7.5e-6 m=2
-xwirep SUMP 0 cparasitic C=15f
-xwiren SUMN 0 cparasitic C=15f
+* input through 1 kOhm a side
+* Clocks 0 and 1 see zero input, clock k + 2 tests comparator k. Each level is set 60 ns
+* after CLK falls, so it has settled before the next phase 1.
+vinp0 inp0 0 pwl(0 {vcm} 640n {vcm} 641n {vcm + x0/2} 890n {vcm + x0/2} 891n {vcm + x1/2}
++ 1140n {vcm + x1/2} 1141n {vcm + x2/2} 1390n {vcm + x2/2} 1391n {vcm + x3/2}
++ 1640n {vcm + x3/2} 1641n {vcm + x4/2} 1890n {vcm + x4/2} 1891n {vcm + x5/2}
++ 2140n {vcm + x5/2} 2141n {vcm + x6/2})
+vinn0 inn0 0 pwl(0 {vcm} 640n {vcm} 641n {vcm - x0/2} 890n {vcm - x0/2} 891n {vcm - x1/2}
++ 1140n {vcm - x1/2} 1141n {vcm - x2/2} 1390n {vcm - x2/2} 1391n {vcm - x3/2}
++ 1640n {vcm - x3/2} 1641n {vcm - x4/2} 1890n {vcm - x4/2} 1891n {vcm - x5/2}
++ 2140n {vcm - x5/2} 2141n {vcm - x6/2})
+rinp inp0 vinp 1k
+rinn inn0 vinn 1k
 
-* summer reset to VCMI
-vcmi vcmi_src 0 {vcmi}
-rcmi vcmi_src VCMI 1k
-xswp SUMP P2 VCMI 0 sg13_lv_nmos w=1u l=0.13u
-xswn SUMN P2 VCMI 0 sg13_lv_nmos w=1u l=0.13u
+* array1's sampling units load the input in phase 1
+cinp vinp 0 0.68p
+cinn vinn 0 0.68p
 
-* device under test with its logic load
-xdut vddq 0 PD LATCH SUMP SUMN VREFP VREFN T0 T1 T2 T3 T4 T5 T6 quantizer
-xload0 L0 T0 vddc 0 sg13g2_buf_1
-xload1 L1 T1 vddc 0 sg13g2_buf_1
-xload2 L2 T2 vddc 0 sg13g2_buf_1
-xload3 L3 T3 vddc 0 sg13g2_buf_1
-xload4 L4 T4 vddc 0 sg13g2_buf_1
-xload5 L5 T5 vddc 0 sg13g2_buf_1
-xload6 L6 T6 vddc 0 sg13g2_buf_1
+* integrator outputs held at their common mode, VCMI, through an OTA's output resistance and load
+ecm1 i1src 0 vcmi 0 1
+ri1p i1src i1p 1k
+ri1n i1src i1n 1k
+ri2p i1src i2p 1k
+ri2n i1src i2n 1k
+ci1p i1p 0 0.5p
+ci1n i1n 0 0.5p
+ci2p i2p 0 0.5p
+ci2n i2n 0 0.5p
 
-.options method=gear reltol=1e-4
-.tran 1n 77.5u 0 2n
+* bootstrapped gates and the summer
+xbootp vdd 0 vinp p1 p1b gsp bootstrap
+xbootn vdd 0 vinn p1 p1b gsn bootstrap
+xbootv vdd 0 vcm p2 p2b gsv bootstrap
+xsum vdd 0 vinp vinn vcm vcmi i1p i1n i2p i2n gsp gsn gsv p1 p2 p2e sump sumn summer
+
+* device under test with the logic inputs as its load
+vddq vddq 0 {vdd}
+xdut vddq 0 pd latch p1 p2 p2e vcmi sump sumn vrefp vrefn t0 t1 t2 t3 t4 t5 t6 quantizer
+xload0 l0 t0 vddb 0 sg13g2_buf_1
+xload1 l1 t1 vddb 0 sg13g2_buf_1
+xload2 l2 t2 vddb 0 sg13g2_buf_1
+xload3 l3 t3 vddb 0 sg13g2_buf_1
+xload4 l4 t4 vddb 0 sg13g2_buf_1
+xload5 l5 t5 vddb 0 sg13g2_buf_1
+xload6 l6 t6 vddb 0 sg13g2_buf_1
+
+* The summer, threshold and bottom-plate nodes float in the operating point while PD holds the
+* phases low. rshunt gives them 100 GOhm to ground, 10 pA at 1 V, about 10 uV on 150 fF over a
+* phase; without it the operating point failed in a mismatch sample at ss_cold.
+.options method=gear reltol=1e-3 rshunt=1e11
+.tran 0.05n 2.4u 0 2n
 
 .control
-save v(SUMP) v(SUMN) v(BPP) v(BPN) v(LATCH) v(half) v(T0) v(T1) v(T2) v(T3) v(T4) v(T5) v(T6) i(vdd) i(vrp) i(vrn)
-run
-echo "progress: transient done"
+save v(vdd) v(vcmi) v(latch) v(p2e) v(sump) v(sumn) v(xdut.th4)
++ v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(rp0) v(rn0) v(vddq) i(vrp0) i(vrn0) i(vddq)
 
-* supply and reference currents with PD low
-let idd = -1
-let iref = -1
-meas tran idd avg i(vdd) from=1u to=75u
-meas tran iref avg i(vrp) from=1u to=75u
-let idd_ua = -1e6*idd
-let iref_ua = -1e6*iref
-echo "idd_ua = $&idd_ua"
-echo "iref_ua = $&iref_ua"
+* Search each threshold by bisection over seven passes of nine clocks, starting one step
+* either side of its ideal level (step = 2 FS / 7, FS = 0.6 V). Every tested level and its
+* decision goes to quant_tests.txt for the post script.
+let step = 2*0.6/7
+let ideal = (vector(7) - 3)*step
+let low = ideal - step
+let high = ideal + step
+shell rm -f quant_tests.txt
+let pass = 0
+while pass < 7
+  let middle = 0.5*(low + high)
+  foreach k 0 1 2 3 4 5 6
+    let level = middle[$k]
+    alterparam x$k = $&level
+  end
+  reset
+  run
 
-* reference current with PD high at the end
-let ipd = -1
-meas tran ipd avg i(vrp) from=76.5u to=77.5u
-let iref_pd_na = -1e9*ipd
-echo "iref_pd_na = $&iref_pd_na"
+  * keep the first pass for the kickback and common-mode figures
+  if pass = 0
+    wrdata quant_wave.txt v(latch) v(p2e) v(sump) v(sumn) v(xdut.th4)
+    let vcmi_avg = -1
+    meas tran vcmi_avg avg v(vcmi) from=200n to=2.4u
+    let vcmi_mv = 1000*vcmi_avg
+    let iref_avg = 1
+    meas tran iref_avg avg i(vrp0) from=200n to=2.4u
+    let iref_ua = -1e6*iref_avg
+    echo "vcmi_mv = $&vcmi_mv"
+    echo "iref_ua = $&iref_ua"
 
-* decision delay from LATCH at each transition
-let tlatch = -1
-meas tran tlatch when v(LATCH)=v(half) rise=1
-let worst = 0
-foreach k 0 1 2 3 4 5 6
-  let trise = -1
-  let tfall = -1
-  meas tran trise when v(T$k)=v(half) rise=1 td=200n
-  meas tran tfall when v(T$k)=v(half) fall=1 td=38u
-  foreach edge trise tfall
-    let at = $edge
-    if at > 0
-      let late = at - tlatch - 250e-9*floor((at - tlatch)/250e-9)
+    * quantizer power from its own supply and both references
+    let supply_power = 1
+    let refp_power = 1
+    let refn_power = 1
+    let supply_flow = -v(vddq)*i(vddq)
+    let refp_flow = -v(rp0)*i(vrp0)
+    let refn_flow = -v(rn0)*i(vrn0)
+    meas tran supply_power avg supply_flow from=200n to=2.4u
+    meas tran refp_power avg refp_flow from=200n to=2.4u
+    meas tran refn_power avg refn_flow from=200n to=2.4u
+    let power_uw = 1e6*(supply_power + refp_power + refn_power)
+    echo "power_uw = $&power_uw"
+  end
+
+  * read comparator k about 60 ns after the LATCH edge that ends clock k + 2
+  let half = 0.5*v(vdd)[0]
+  foreach k 0 1 2 3 4 5 6
+    let at = 383e-9 + 250e-9*($k + 2)
+    let index = floor(mean(time lt at)*length(time))
+    let out = v(t$k)[index]
+    let level = middle[$k]
+    if out > half
+      let high[$k] = level
+      echo "$k $&level 1" >> quant_tests.txt
     else
-      let late = 1
-    end
-    if late > worst
-      let worst = late
+      let low[$k] = level
+      echo "$k $&level 0" >> quant_tests.txt
     end
   end
-end
-let delay_ns = 1e9*worst
-echo "delay_ns = $&delay_ns"
-
-* sample the summer before LATCH and the outputs late in each period
-linearize v(SUMP) v(SUMN) v(BPP) v(BPN) v(T0) v(T1) v(T2) v(T3) v(T4) v(T5) v(T6) v(half)
-let cycles = 302
-let summed = v(SUMP) - v(SUMN)
-let plates = v(BPP) - v(BPN)
-let dsum = vector(cycles)
-let ubp = vector(cycles)
-let n = 0
-while n < cycles
-  let before = 250*n + 121
-  let dsum[n] = summed[before]
-  let ubp[n] = plates[before]
-  let n = n + 1
+  echo "progress: pass $&pass done"
+  destroy
+  let pass = pass + 1
 end
 
-* summer gain and ideal step from the rising sweep
-let gain = (dsum[151] - dsum[2])/(ubp[151] - ubp[2])
-let step = gain*0.6/7
-let step_mv = 1000*step
-echo "summer_gain = $&gain"
-echo "step_mv = $&step_mv"
-
-* threshold k as the mean of the sample pairs where Tk toggles
-let error = 0
-foreach k 0 1 2 3 4 5 6
-  let out = v(T$k) - v(half)
-  let total = 0
-  let toggles = 0
-  let last = out[240]
-  let n = 1
-  while n < cycles
-    let now = out[250*n + 240]
-    if now*last < 0
-      let total = total + 0.5*(dsum[n] + dsum[n - 1])
-      let toggles = toggles + 1
-    end
-    let last = now
-    let n = n + 1
-  end
-  if toggles > 0
-    let threshold = 1000*total/toggles
-  else
-    let threshold = 1000
-  end
-  let miss = abs(threshold - 1000*(2*$k - 6)*step)
-  if miss > error
-    let error = miss
-  end
-  echo "th{$k}_mv = $&threshold"
-  echo "toggles$k = $&toggles"
-end
-echo "th_error_mv = $&error"
 .endc
 
 .end

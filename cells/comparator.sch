@@ -29,29 +29,18 @@ C {lab_pin.sym} 420 30 0 0 {name=l18 lab=TAIL}
 C {lab_pin.sym} 380 0 0 0 {name=l19 lab=LATCHB}
 C {lab_pin.sym} 420 -30 0 0 {name=l20 lab=VDD}
 C {lab_pin.sym} 420 0 0 0 {name=l21 lab=VDD}
-T {tail: strong inversion in the pairs keeps their gm ratio within 20 % over corners, decision in 2 ns} 340 45 0 0 0.2 0.2 {}
+T {tail: decision within 2 ns} 340 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MSP l=0.6u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 30 0 0 {name=l22 lab=DA}
-C {lab_pin.sym} 580 0 0 0 {name=l23 lab=SIGP}
+C {lab_pin.sym} 580 0 0 0 {name=l23 lab=AMPP}
 C {lab_pin.sym} 620 -30 0 0 {name=l24 lab=TAIL}
 C {lab_pin.sym} 620 0 0 0 {name=l25 lab=VDD}
-T {signal pair: 1.44 um2 for 2.6 mV pair sigma, about 3 fF per gate seen by the summer} 540 45 0 0 0.2 0.2 {}
+T {latch pair: 2.6 mV pair sigma, divided by the preamplifier gain} 540 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MSN l=0.6u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 30 0 0 {name=l26 lab=DB}
-C {lab_pin.sym} 780 0 0 0 {name=l27 lab=SIGN}
+C {lab_pin.sym} 780 0 0 0 {name=l27 lab=AMPN}
 C {lab_pin.sym} 820 -30 0 0 {name=l28 lab=TAIL}
 C {lab_pin.sym} 820 0 0 0 {name=l29 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=MTN l=0.6u w=2.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 30 0 0 {name=l30 lab=DA}
-C {lab_pin.sym} 980 0 0 0 {name=l31 lab=THN}
-C {lab_pin.sym} 1020 -30 0 0 {name=l32 lab=TAIL}
-C {lab_pin.sym} 1020 0 0 0 {name=l33 lab=TAIL}
-T {threshold pair: 20 % wider, well on TAIL, so its gm nears the signal pair at the 0.37 V tap common mode} 940 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MTP l=0.6u w=2.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 30 0 0 {name=l34 lab=DB}
-C {lab_pin.sym} 1180 0 0 0 {name=l35 lab=THP}
-C {lab_pin.sym} 1220 -30 0 0 {name=l36 lab=TAIL}
-C {lab_pin.sym} 1220 0 0 0 {name=l37 lab=TAIL}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=MLA l=0.4u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 30 0 0 {name=l38 lab=OA}
 C {lab_pin.sym} 1380 0 0 0 {name=l39 lab=OB}
@@ -174,6 +163,7 @@ C {sg13g2_pr/cap_cpara.sym} 1400 600 0 0 {name=CWT model=cparasitic C=1f spicepr
 C {lab_pin.sym} 1400 570 0 0 {name=l126 lab=TAIL}
 C {lab_pin.sym} 1400 630 0 0 {name=l127 lab=VSS}
 C {ipin.sym} -200 -400 0 0 {name=p901 lab=PD}
+C {ipin.sym} -200 -440 0 0 {name=p902 lab=VBP}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 600 0 0 {name=MN3A l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 570 0 1 {name=l902 sig_type=std_logic lab=QI}
 C {lab_pin.sym} 1580 600 0 0 {name=l903 sig_type=std_logic lab=PD}
@@ -193,3 +183,49 @@ C {sg13g2_pr/cap_cpara.sym} 2400 600 0 0 {name=CWQB model=cparasitic C=2f spicep
 C {lab_pin.sym} 2400 570 0 0 {name=lwqba lab=QB}
 C {lab_pin.sym} 2400 630 0 0 {name=lwqbb lab=VSS}
 T {latch and output stubs, so that no node of the regenerative loop is left at junction capacitance alone} 1800 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1200 -400 0 0 {name=RLP w=0.5e-6 l=147e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 -430 0 0 {name=lRLPa lab=AMPP}
+C {lab_pin.sym} 1200 -370 0 0 {name=lRLPb lab=VSS}
+T {load: 0.4 MOhm rhigh, gain of a few from the weak-inversion pairs, output common mode below the latch pair} 1140 -355 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1400 -400 0 0 {name=RLN w=0.5e-6 l=147e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 -430 0 0 {name=lRLNa lab=AMPN}
+C {lab_pin.sym} 1400 -370 0 0 {name=lRLNb lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1600 -400 0 0 {name=CWAP model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1600 -430 0 0 {name=lCWAPa lab=AMPP}
+C {lab_pin.sym} 1600 -370 0 0 {name=lCWAPb lab=VSS}
+T {estimated wire load} 1540 -355 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1800 -400 0 0 {name=CWAN model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1800 -430 0 0 {name=lCWANa lab=AMPN}
+C {lab_pin.sym} 1800 -370 0 0 {name=lCWANb lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -800 0 0 {name=MBA l=3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -770 0 0 {name=lMBSd lab=SRCA}
+C {lab_pin.sym} -20 -800 0 0 {name=lMBSg lab=VBP}
+C {lab_pin.sym} 20 -830 0 0 {name=lMBSs lab=VDD}
+C {lab_pin.sym} 20 -800 0 0 {name=lMBSb lab=VDD}
+T {preamplifier tails: 3 um2 in strong inversion, mirrors of the bias diode} -60 -755 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -800 0 0 {name=MBB l=3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -770 0 0 {name=lMBTd lab=SRCB}
+C {lab_pin.sym} 180 -800 0 0 {name=lMBTg lab=VBP}
+C {lab_pin.sym} 220 -830 0 0 {name=lMBTs lab=VDD}
+C {lab_pin.sym} 220 -800 0 0 {name=lMBTb lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -800 0 0 {name=MASP l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -770 0 0 {name=lMASPd lab=AMPN}
+C {lab_pin.sym} 380 -800 0 0 {name=lMASPg lab=SIGP}
+C {lab_pin.sym} 420 -830 0 0 {name=lMASPs lab=SRCA}
+C {lab_pin.sym} 420 -800 0 0 {name=lMASPb lab=VDD}
+T {input pairs: 4 um2 a device for 1.1 mV Vt sigma, each a summer node against the threshold node of the same side, so a pair is near balance at every threshold} 340 -755 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -800 0 0 {name=MASN l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -770 0 0 {name=lMASNd lab=AMPP}
+C {lab_pin.sym} 580 -800 0 0 {name=lMASNg lab=SIGN}
+C {lab_pin.sym} 620 -830 0 0 {name=lMASNs lab=SRCB}
+C {lab_pin.sym} 620 -800 0 0 {name=lMASNb lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -800 0 0 {name=MATP l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 -770 0 0 {name=lMATPd lab=AMPP}
+C {lab_pin.sym} 780 -800 0 0 {name=lMATPg lab=THP}
+C {lab_pin.sym} 820 -830 0 0 {name=lMATPs lab=SRCA}
+C {lab_pin.sym} 820 -800 0 0 {name=lMATPb lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -800 0 0 {name=MATN l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 -770 0 0 {name=lMATNd lab=AMPN}
+C {lab_pin.sym} 980 -800 0 0 {name=lMATNg lab=THN}
+C {lab_pin.sym} 1020 -830 0 0 {name=lMATNs lab=SRCB}
+C {lab_pin.sym} 1020 -800 0 0 {name=lMATNb lab=VDD}
