@@ -60,23 +60,25 @@ test: logic
 	python3 -m pytest -q tests
 	python3 scripts/logic_bench.py
 
-# Write a configuration of the block list and one long bench: file, bench, post-processing
+# Write a configuration of the block list and one long bench: file, bench, post-processing,
+# minutes allowed
 define long_config
 	@mkdir -p build/long
 	sed -e '/^# Own rows/,$$d' signoff/dsm.toml > $(1)
 	printf '[[bench]]\nname = "$(2)"\ndeck = "benches/$(2).sp"\n' >> $(1)
-	$(if $(3),printf 'post = "python3 scripts/$(3)"\nminutes = 120\n' >> $(1))
+	$(if $(3),printf 'post = "python3 scripts/$(3)"\n' >> $(1))
+	$(if $(4),printf 'minutes = $(4)\n' >> $(1))
 endef
 
 # Run the sine bench at one corner, outside CI (about 80 CPU minutes)
 CORNER ?= tt
 sine: all
-	$(call long_config,build/long/dsm_sine.toml,dsm_sine,dsm_post.py sine)
+	$(call long_config,build/long/dsm_sine.toml,dsm_sine,dsm_post.py sine,120)
 	signoff sim build/long/dsm_sine.toml dsm_sine --corner $(CORNER)
 
 # Start the modulator from a 100 us supply ramp with PD low, outside CI (about 70 CPU minutes)
 ramp: all
-	$(call long_config,build/long/dsm_ramp.toml,dsm_ramp,dsm_post.py ramp)
+	$(call long_config,build/long/dsm_ramp.toml,dsm_ramp,dsm_post.py ramp,120)
 	signoff sim build/long/dsm_ramp.toml dsm_ramp --corner $(CORNER) --at level=0.5
 
 # Sweep the on-resistance of every switch type at ss_cold, outside CI
@@ -86,7 +88,7 @@ switches: all
 
 # Step the first integrator by 2 LSB at ss_cold, outside CI
 step: all
-	$(call long_config,build/long/dsm_step.toml,integ1_step,step_post.py)
+	$(call long_config,build/long/dsm_step.toml,integ1_step,step_post.py,30)
 	signoff sim build/long/dsm_step.toml integ1_step --corner ss_cold --at code=0,7 --at lsb=2
 
 # Run each block's shortest bench at the crossings of the ranges, outside CI

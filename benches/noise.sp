@@ -20,7 +20,9 @@ r2b VG2N VCMI 1meg
 r2c O2P VCMI 1meg
 r2d O2N VCMI 1meg
 xsum VDD 0 INP INN CM VCMI OP ON VCMI VCMI GSP GSN 0 P1 P2 P2E SUMP SUMN summer
-xquant VDD 0 VDD 0 P1 P2 P2E VCMI SUMP SUMN REFP REFN T0 T1 T2 T3 T4 T5 T6 quantizer
+* comparators in power-down as the summer's load, threshold nodes held in their reset phase
+* (tied to VCMI): floating in phase 1, they failed the direct operating point at ss_cold
+xquant VDD 0 VDD 0 0 VDD VDD VCMI SUMP SUMN REFP REFN T0 T1 T2 T3 T4 T5 T6 quantizer
 * bench references and the input at the common mode through 1 kOhm per side
 vrp REFP 0 0.943
 vrn REFN 0 0.257
@@ -30,9 +32,10 @@ rin INN CM 1k
 * bootstrapped gates held at VIN + VDD in phase 1
 egsp GSP 0 P1 0 1.5
 egsn GSN 0 P1 0 1.5
-* DC paths only
-rdcp VGP VCMI 1g
-rdcn VGN VCMI 1g
+* DC paths only. 10 Mohm keeps junction leakage at 85 C to millivolts, as in the loop benches;
+* with 1 Gohm the direct operating point failed at ss, 85 C.
+rdcp VGP VCMI 10meg
+rdcn VGN VCMI 10meg
 bfix cmfix 0 v = v(IB1) + 10*((v(OP)+v(ON))/2 - v(VCMI))
 lfix cmfix CMF 1e9
 * noiseless probe: the differential voltage across the sampling array, as its charge sees it

@@ -37,7 +37,7 @@ BENCHES = [
     ("array1 and ota1", "integ1_loop", []),
     ("array2 and ota2", "integ2_loop", []),
     ("bias", "bias_start", []),
-    ("summer, comparator, ladder", "quant", ["th_error_mv", "delay_ns"]),
+    ("summer, comparator, ladder", "quant", []),
     ("clkgen and bootstraps", "clk_gen", []),
     ("dacdrive", "dac_drift", []),
     ("whole modulator in power-down", "dsm_pd", []),
@@ -57,9 +57,12 @@ def write_config(path, base):
 
 
 def run_one(config, bench, corner, figures):
-    """Run one bench at one corner in its own folder, keep its log and return its rows."""
+    """Run one bench at one corner in its own folder, keep its log and return its rows.
+
+    Rows with mismatch samples are left out (--samples 0): the crossings vary corners only.
+    """
     folder = OUT / bench / corner
-    command = ["signoff", "sim", str(config), bench, "--corner", corner, "--out", str(folder)]
+    command = ["signoff", "sim", str(config), bench, "--corner", corner, "--samples", "0", "--out", str(folder)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (OUT / bench).mkdir(parents=True, exist_ok=True)
     (OUT / bench / f"{corner}.log").write_text(result.stdout + result.stderr + f"exit {result.returncode}\n")

@@ -21,6 +21,8 @@ def read_wrdata(path, names):
     data = np.loadtxt(path, ndmin=2)
     if data.shape[1] != 2 * len(names) or data.shape[0] < 2:
         raise ValueError(f"{path}: expected {2 * len(names)} columns, found {data.shape[1]}")
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: the record holds a value that is not finite")
     time = data[:, 0]
     if np.any(np.diff(time) < 0):
         raise ValueError(f"{path}: time is not monotonic")

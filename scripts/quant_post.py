@@ -15,9 +15,10 @@ STEP = 2 * FULL_SCALE / 7
 COMPARATORS = 7
 WAVE_NAMES = ["latch", "p2e", "sump", "sumn", "center"]
 
-# Clocks of the first pass: clock n starts when CLK rises at 200 + 250 n ns, and clocks 0 and
-# 1 see zero input, so the LATCH fall that starts clock 1 carries no signal step.
-FIRST_RISE = 200e-9
+# Clocks of the first pass: the bench powers up for 6 us (tpu), clock n starts when CLK rises at
+# 6.2 us + 250 n ns, and clocks 0 and 1 see zero input, so the LATCH fall that starts clock 1
+# carries no signal step.
+FIRST_RISE = 6.2e-6
 PERIOD = 250e-9
 QUIET_CLOCK = 1
 

@@ -66,8 +66,6 @@ def side_slew_vus(time, side, start, end):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     time, wave = measure.read_wrdata(folder / "integ1_step.txt", NAMES)
-    if not all(np.all(np.isfinite(values)) for values in wave.values()):
-        raise ValueError("the record holds a value that is not finite")
     vdd = float(np.median(wave["vdd"]))
     print(f"reading {time.size} points to {time[-1] * 1e6:.3f} us, VDD {vdd:.3f} V")
 

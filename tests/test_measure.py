@@ -131,6 +131,16 @@ def test_garbled_wrdata_fails(tmp_path):
         measure.read_wrdata(path, ["a"])
 
 
+def test_wrdata_with_a_value_not_finite_fails(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("0 1 0 2\n1e-9 1 1e-9 2\n")
+    time, wave = measure.read_wrdata(path, ["a", "b"])
+    assert list(wave["b"]) == [2.0, 2.0]
+    path.write_text("0 1 0 2\n1e-9 nan 1e-9 2\n")
+    with pytest.raises(ValueError):
+        measure.read_wrdata(path, ["a", "b"])
+
+
 def ramp_record(path, ready_clock, codes, vdd=1.2):
     """A supply-ramp record: VDD reaches 90 % at 90 us, READY rises in ready_clock."""
     period, first = 250e-9, 125e-9
