@@ -2,10 +2,14 @@ Crossings
 =========
 
 Each block's shortest bench was run once at ten corners that the specification's ranges allow,
-outside CI, by ``make crossings`` (``scripts/crossings.py``), two runs at a time beside other work.
-The runs used the design with ota1 and array1 drawn and extracted and the boost capacitor of the
-bootstraps at its earlier 150 fF (commit bbe3e79). The clock-generator run at ss_hot_low timed out
-in that batch, starved of CPU, and was run again alone on the same design.
+outside CI, by ``make crossings`` (``scripts/crossings.py``), three or four runs at a time beside
+other work, with mismatch samples left out. The runs used the design with ota1 and array1 drawn and
+extracted, the 290 fF boost capacitor and the third quantizer. ota1_dc, integ1_loop, bias_start,
+clk_gen, dac_drift and dsm_pd ran on commit 9a8f29b; quant and integ2_loop ran again on commit
+294dc9c, whose circuits are the same but whose quantizer bench starts from a supply ramp and whose
+loop bench holds the quantizer's threshold nodes in reset (design failures, Benches). The ngspice
+logs of all 100 kept runs were searched for the transient fallback of the operating point
+(``Transient op``), and none holds it.
 
 .. list-table::
    :header-rows: 1
@@ -69,12 +73,10 @@ in that batch, starved of CPU, and was run again alone on the same design.
 Results
 -------
 
-The table is written by ``scripts/crossings.py`` from the kept runs. A value outside its row's
-limit is starred. Where a bench runs at two conditions (bias_start at a 1 us and a 100 us supply
-ramp, dac_drift at codes 0 and 7) both values stand in the cell. The quantizer bench has no row yet,
-so its worst threshold error against the ideal (th_error_mv) and its decision delay are printed
-figures without a limit. The power-down bench (dsm_pd) and dac_drift at ff_hot_rc_wcs were not run
-in this batch.
+The table is written by ``scripts/crossings.py`` from the kept runs; none of its values is outside
+its row's limit, which the script would star. Where a bench runs at two conditions (bias_start at a
+1 us and a 100 us supply ramp, dac_drift at codes 0 and 7) both values stand in the cell. dsm_pd
+runs at 85 C at every crossing, as its rows ask, so ss_cold and ss_hot_low coincide there.
 
 .. list-table::
    :header-rows: 1
@@ -160,16 +162,16 @@ in this batch.
    * - integ2_loop
      - integ2_pm
      - >= 60 deg
-     - 78.79
-     - 76.13
-     - 71.45
-     - 74.22
-     - 76.61
-     - 72.81
-     - 77.08
-     - 72.85
-     - 74.88
-     - 75.09
+     - 78.7
+     - 76.03
+     - 71.33
+     - 74.11
+     - 76.51
+     - 72.7
+     - 76.98
+     - 72.74
+     - 74.77
+     - 74.99
    * - integ2_loop
      - integ2_hold_pm
      - >= 45 deg
@@ -186,16 +188,16 @@ in this batch.
    * - integ2_loop
      - integ2_cm_pm
      - >= 45 deg
-     - 118.6
-     - 118.4
+     - 118.5
+     - 118.3
      - 118.4
      - 119.1
-     - 119
-     - 118.7
-     - 119.5
-     - 119
+     - 118.9
+     - 118.6
+     - 119.3
+     - 118.9
      - 117.6
-     - 118.4
+     - 118.3
    * - bias_start
      - bias_startup
      - <= 4 us
@@ -210,158 +212,151 @@ in this batch.
      - 1.396, 0
      - 0.9168, 0
    * - quant
-     - th_error_mv
-     - 
-     - 26.82
-     - 21.43
-     - 1.245
-     - 39.54
-     - 21.31
-     - 16.27
-     - 9.233
-     - 30.62
-     - 29.19
-     - 37.7
-   * - quant
-     - delay_ns
-     - 
-     - 2.618
-     - 2.974
-     - 1.925
-     - 1.101
-     - 2.154
-     - 1.905
-     - 2.397
-     - 1.817
-     - 2.708
-     - 1.384
+     - quant_threshold
+     - <= 7.1 % FS
+     - 4.241
+     - 2.009
+     - 0.2232
+     - 1.116
+     - 2.009
+     - 1.116
+     - 2.009
+     - 1.116
+     - 1.562
+     - 2.009
    * - clk_gen
      - clk_p1e_lead
      - >= 0.2 ns
-     - 0.7389
-     - 0.8002
-     - 0.5647
-     - 0.362
-     - 0.6261
-     - 0.492
-     - 0.5956
-     - 0.4751
-     - 0.7352
-     - 0.4177
+     - 0.7444
+     - 0.8067
+     - 0.5636
+     - 0.3619
+     - 0.6338
+     - 0.4965
+     - 0.6029
+     - 0.4798
+     - 0.7446
+     - 0.423
    * - clk_gen
      - clk_p2e_lead
      - >= 0.2 ns
-     - 0.7998
-     - 0.8813
-     - 0.5951
-     - 0.3719
-     - 0.6619
-     - 0.5113
-     - 0.6298
-     - 0.4977
-     - 0.7938
-     - 0.4487
+     - 0.7879
+     - 0.8568
+     - 0.596
+     - 0.3736
+     - 0.6636
+     - 0.5095
+     - 0.6352
+     - 0.5174
+     - 0.8062
+     - 0.4498
    * - clk_gen
      - clk_nonoverlap_12
      - >= 0.3 ns
-     - 1.172
-     - 1.25
-     - 0.9017
-     - 0.5344
-     - 1.024
-     - 0.7678
-     - 0.8929
-     - 0.6972
-     - 1.207
-     - 0.6067
+     - 1.095
+     - 1.199
+     - 0.8444
+     - 0.5285
+     - 0.9545
+     - 0.7522
+     - 0.8725
+     - 0.6757
+     - 1.129
+     - 0.5849
    * - clk_gen
      - clk_nonoverlap_21
      - >= 0.3 ns
-     - 1.243
-     - 1.329
-     - 0.924
-     - 0.5983
-     - 1.055
-     - 0.8341
-     - 0.9857
-     - 0.8103
-     - 1.26
-     - 0.6741
+     - 1.254
+     - 1.357
+     - 0.9155
+     - 0.6026
+     - 1.023
+     - 0.8339
+     - 0.9916
+     - 0.8066
+     - 1.238
+     - 0.6798
    * - clk_gen
      - clk_dac_order
      - >= 0.05 ns
-     - 0.3131
-     - 0.3097
-     - 0.1951
+     - 0.3194
+     - 0.3058
+     - 0.194
      - 0.1308
-     - 0.2536
-     - 0.1681
+     - 0.2582
+     - 0.1687
      - 0.2397
-     - 0.1632
-     - 0.3085
-     - 0.141
+     - 0.1652
+     - 0.3151
+     - 0.1398
    * - clk_gen
      - clk_dwa_margin
      - >= 0.3 ns
-     - 1.3
-     - 1.671
-     - 1.294
-     - 0.8014
-     - 0.739
-     - 1.101
-     - 1.184
-     - 1.001
-     - 1.111
-     - 1.212
+     - 0.7586
+     - 1.119
+     - 1.292
+     - 0.6417
+     - 1.034
+     - 1.094
+     - 1.081
+     - 1.076
+     - 1.17
+     - 0.8938
    * - dac_drift
      - dac_drift
      - -0.5 to 0.5 % FS
-     - -0.5812 *, -0.1845
-     - -0.1344, -0.1936
-     - -0.1786, -0.2245
-     - -0.1923, -0.2189
-     - -0.1478, -0.2101
-     - -0.1702, -0.2019
-     - -0.145, -0.2204
-     - -0.1642, -0.2082
-     - -13.84 *, 9.511 *
-     - 
-   * - dac_drift
-     - run
-     - 
-     - 
-     - 
-     - 
-     - 
-     - 
-     - 
-     - 
-     - 
-     - 
-     - not run
+     - -0.1239, -0.2051
+     - -0.1262, -0.2032
+     - -0.1613, -0.2411
+     - -0.1814, -0.2321
+     - -0.1384, -0.2204
+     - -0.161, -0.2128
+     - -0.1354, -0.2253
+     - -0.1509, -0.2173
+     - -0.1611, -0.2381
+     - -0.1378, -0.2046
    * - dsm_pd
-     - run
-     - 
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
+     - pd_current
+     - <= 2 uA
+     - 0.07076
+     - 0.07076
+     - 1.477
+     - 1.741
+     - 0.3905
+     - 0.4512
+     - 0.4353
+     - 0.5181
+     - 0.07117
+     - 1.726
+   * - dsm_pd
+     - pd_settled
+     - <= 5 %
+     - 0.593
+     - 0.593
+     - 0.0489
+     - 0.03713
+     - 0.0581
+     - 0.04885
+     - 0.0718
+     - 0.06353
+     - 0.5977
+     - 0.03181
 
 Findings
 --------
 
-dac_drift missed at ss_cold, code 0 (-0.58 % FS a clock), and at ss_cold_rc_bcs (-13.8 and
-+9.5 % FS). With best-case capacitors the boost capacitor of the bootstraps shrinks while the drawn
-gate wiring does not, so the sampling switches were barely on. The boost capacitor is now about
-290 fF. With it, dac_drift reads -0.13 and -0.20 % FS at ss_cold and -0.17 and -0.22 % FS at
-ss_cold_rc_bcs (codes 0 and 7, one ``signoff sim`` run each of commit ddd4f6e, extracted core), and the clock generator's margins hold
-at ss_cold and ff_hot (design failures, Layout).
+Every row is met at every crossing. The smallest margins are the power-down current at
+ff_cold_high and ff_hot_rc_wcs (1.74 and 1.73 uA against 2 uA, both at 85 C and 1.32 V), the first
+integrator's hold phase margin at ff_hot_low (55.5 degrees against 45) and the DAC order of the
+clock generator at ff_cold_high (0.13 ns against 0.05 ns).
 
-The landed quantizer's worst threshold error reaches 39.5 mV at the summer against a 26 mV step, at
-ff_cold_high. This is the open comparator item of the design review (C4).
+An earlier batch (commit bbe3e79, 150 fF boost capacitor) found dac_drift missed at ss_cold, code 0
+(-0.58 % FS a clock) and at ss_cold_rc_bcs (-13.8 and +9.5 % FS): with best-case capacitors the
+boost capacitor shrinks while the drawn gate wiring does not. The boost capacitor is now about
+290 fF, and dac_drift reads -0.12 to -0.24 % FS at every crossing above. In that batch the earlier
+quantizer's worst threshold error reached 39.5 mV at the summer against a 26 mV step, at
+ff_cold_high; the third quantizer's worst is 4.24 % FS, at ss_cold, against 7.1 % FS.
+
+In this batch the quantizer bench, then started with its supplies up, found no operating point at
+ss_cold_rc_bcs, and the loop bench's first runs, with the threshold nodes floating, failed at
+ss_hot_low and ss_cold_rc_bcs; both benches were mended and run again (design failures, Benches).

@@ -61,10 +61,13 @@ bench or run that covers it, and says so where that bench is not built yet.
        array: 48.5, 46.1 and 51.1 uV at tt, ss and ff (signoff run, schematic).
    * - R7
      - Comparator offset against the threshold spacing adds 1.3 dB of quantization noise.
-     - costs margin on model_sndr and sine_sndr_mismatch
-     - Summer weights 1 : 1 : 1 with 2-unit capacitors. Comparators sized for offset, and the model
-       carries thresholds and the summer gain.
-     - The quantizer bench with mismatch samples. sine_sndr_mismatch. The model is not built yet.
+     - costs margin on model_sndr
+     - Summer weights 1 : 1 : 1 with 2-unit capacitors. Preamplifiers ahead of the latches and
+       threshold nodes on the summer's common mode (C4). The model is to carry the thresholds and
+       the summer gain.
+     - quant_threshold and quant_threshold_mismatch (worst 6.47 % FS against 7.1 % FS in two tt
+       samples, `signoff sim` runs of commit 294dc9c). The transistor sine rows left the specification; the model is
+       not built yet.
    * - R8
      - The next-stage load was benched in the wrong phase, which hides a 45 to 54 degree margin in
        phase 1.
@@ -125,8 +128,10 @@ a row, whether it is mended yet or not.
        supply, and ota1_dc holds phase 1. The first-stage load is unchanged: an OTA with the
        cross-coupled pair at 0.85 of the diode met the block rows but stuck the modulator at code 0
        at ss_cold, level -0.5 (design failures, Bias and OTAs).
-     - ota1_dc, integ1_loop and integ2_loop at tt, ss_cold and ff_hot, with no fallback note in
-       signoff's report.
+     - ota1_dc, integ1_loop, integ2_loop and noise at tt, ss_cold and ff_hot, with no fallback
+       note in signoff's report (the clean-clone CI run named in the README). With the third quantizer, integ2_loop and noise fell back
+       at ss_cold once more (commit 9a8f29b); the loop bench now holds the quantizer's threshold
+       nodes in reset, and the noise bench holds its virtual grounds through 10 Mohm.
    * - C3
      - Power-down current of 3.82 uA at ss, 1.08 V, 85 C.
      - blocks pd_current
@@ -135,16 +140,18 @@ a row, whether it is mended yet or not.
    * - C4
      - Comparator offset sigma of 11 mV and 20 % threshold drift over corners.
      - costs margin on the model's SNDR
-     - Not mended. A first attempt (identical pairs, threshold nodes reset to VCMI) tracked the
-       common mode but kicked the summer node by 300 to 435 mV and missed a quarter-step threshold
-       error, so it was not landed. A second attempt with a preamplifier ahead of each latch cut the
-       kick to 8 to 16 mV and met a quarter step at tt, ss_cold and two mismatch samples, but missed
-       at ff_hot (9.6 % FS), so it was not landed either. A third attempt (threshold nodes reset to
-       VCMI behind the preamplifiers) met a quarter step at tt, ss_cold, ff_hot and two tt mismatch
-       samples (worst 6.47 % FS), but the whole modulator has not yet run with it, so it is not
-       landed (design failures, Quantizer). The landed thresholds are about 1.5 times too wide at
-       tt against the real VCMI.
-     - The quantizer bench with mismatch samples and its own row, not landed yet.
+     - Mended at the third attempt (design failures, Quantizer). Each comparator has a
+       preamplifier ahead of its latch, with identical signal and threshold pairs (4u/1u, wells on
+       VDD). Seven threshold nodes are reset to VCMI with the summer node and moved in phase 1 by
+       tap differences of a ladder between VREFP and VREFN, so the thresholds follow
+       VREFP - VREFN and centre on the summer's common mode. The worst threshold error is 1.56 %
+       FS at tt, 4.24 % FS at ss_cold, 0.22 % FS at ff_hot and 2.90 and 6.47 % FS in two tt
+       mismatch samples, against a quarter step (7.1 % FS), with the bench started from a supply
+       ramp. The earlier attempts kicked the summer
+       node by 300 to 435 mV, or missed at ff_hot (9.6 % FS). The offset sigma is not estimated
+       from two samples.
+     - quant at every corner (quant_threshold) and in two mismatch samples
+       (quant_threshold_mismatch), schematic, `signoff sim` runs of commit 294dc9c.
    * - C5
      - OTA1 slew of 9.3 V/us at ss_cold against 10 V/us.
      - may cost settling
@@ -167,9 +174,9 @@ a row, whether it is mended yet or not.
      - minor
      - clk_gen is the clock bench of D5 and D6, with rows of its own. ctrl_clk is removed, because
        clk_gen runs the clock generator, the logic and the DAC drive with their real loads. quant
-       is run by signoff and gets its row with C4.
+       has its threshold rows (C4).
      - clk_gen rows (clk_p1e_lead, clk_p2e_lead, clk_nonoverlap_12, clk_nonoverlap_21,
-       clk_dac_order, clk_dwa_margin). The quant row is not written yet.
+       clk_dac_order, clk_dwa_margin), and quant_threshold and quant_threshold_mismatch.
    * - C8
      - The DAC switches opened with early phase 2, before the top-plate switches on P2, so their
        charge landed in Ci in proportion to the code (about 2.7 % DAC gain error at tt).
@@ -228,8 +235,10 @@ transient stop followed into ngspice's source. D2 and D3 belong to the corners w
      - The comparator's signal and threshold pairs differ in size and body, and each LATCH edge
        kicks the floating summer node.
      - costs margin on the model's SNDR
-     - Not mended. See C4.
-     - The quantizer bench with mismatch samples and its own row, not landed yet.
+     - Mended with C4: identical pairs with one body connection (VDD), behind preamplifiers, and
+       threshold nodes that centre on the summer's common mode. The kick on the summer node is 2
+       to 26 mV in the quantizer bench.
+     - quant_threshold and quant_threshold_mismatch (C4).
    * - D4
      - The d_cosim output bridges drive 1.2 V at every corner, and the input thresholds are fixed
        at 0.55 V.

@@ -58,14 +58,12 @@ Quantizer
   resistor is now half a segment and the taps are centred near 0.36 V.
 - A weak tail pushed the pairs into weak inversion and dropped the gm ratio to 0.6 at ss_cold. The
   2u/0.13u tail was restored.
-- Comparator offset sigma is about 11 mV against 5 mV, because the gain ahead of the latch is low.
-  This is still open.
-- Thresholds drift by about 20 % over corners, because the tap and signal common modes differ. This is
-  still open.
-- Benched against the bias block's real VCMI (321 to 337 mV at tt) and the real summer and clock
-  generator, the landed quantizer's thresholds are about 1.5 times too wide at tt, and three of seven
-  lie more than one step from ideal. The older quantizer bench fixed VCMI at 0.3 V and did not show
-  it. This is still open.
+- Comparator offset sigma was about 11 mV against 5 mV, because the gain ahead of the latch was low,
+  and the thresholds drifted by about 20 % over corners, because the tap and signal common modes
+  differed. Benched against the bias block's real VCMI (321 to 337 mV at tt) and the real summer and
+  clock generator, that quantizer's thresholds were about 1.5 times too wide at tt, and three of seven
+  lay more than one step from ideal. The older quantizer bench fixed VCMI at 0.3 V and did not show
+  it. Three attempts followed; the third is landed.
 - A first attempt at both (not landed) made the four input devices identical (4u/0.6u, wells on VDD)
   and replaced the tap ladder by seven floating threshold nodes reset to VCMI with the summer, moved
   by the ladder in the two phases. The common-mode gap fell to within 19 mV at every corner, but each
@@ -83,19 +81,23 @@ Quantizer
   the taps at 0.36 V the outer thresholds were 9 % FS narrow at ss_cold, where the summer sits 0.11 V
   below them. Taps that follow VCMI are the next step. With the ladder's bottom on VSS the thresholds
   scale with VREFP rather than VREFP - VREFN, which that step must also mend.
-- A third attempt (not landed) put the first attempt's threshold nodes behind the second attempt's
+- A third attempt, now landed, put the first attempt's threshold nodes behind the second attempt's
   preamplifiers. Seven nodes are reset to VCMI with the summer node and moved in phase 1, through
   146 fF capacitors, by tap differences of a ladder between VREFP and VREFN, so the thresholds follow
   VREFP - VREFN and centre on the summer's common mode. Each preamplifier tail carries a summer node
   and the threshold node of the same side, so both pairs sit near balance at every threshold. In the
-  quantizer bench (schematic) the common-mode gap fell to within 10 mV at every corner, the kick on
-  the summer node was 2 to 26 mV, and the worst threshold error was 1.12 % FS at tt, 2.46 % FS at
-  ss_cold, 0.22 % FS at ff_hot and 2.90 and 6.47 % FS in two mismatch samples at tt, against a
-  quarter step (7.1 % FS), at 19.2 uW. Doubling the preamplifier inputs to 4u/1u moved the worse
-  sample only from 6.92 to 6.47 % FS, and the ladder's tap-ratio sigma is about 1 %, so the cause of
-  that sample's margin is not known. The quantizer's ports change (P1, P2, P2E and VCMI are added),
-  and the whole modulator, the loop benches and the power-down current have not yet been run with
-  it, so it is not landed.
+  quantizer bench (schematic) the common-mode gap fell to within 10 mV at every corner and the kick on
+  the summer node was 2 to 26 mV. Doubling the preamplifier inputs from 2u/1u to 4u/1u moved the worse
+  mismatch sample only from 6.92 to 6.47 % FS, and the ladder's tap-ratio sigma is about 1 %, so the
+  cause of that sample's margin is not known. In the clean-clone CI run of commit 9a8f29b the worst
+  threshold error was 1.12 % FS at tt, 2.46 % FS at ss_cold and 0.22 % FS at ff_hot, and 2.90 and
+  6.47 % FS in the two tt mismatch samples, against a quarter step (7.1 % FS, rows quant_threshold
+  and quant_threshold_mismatch). With the quantizer bench started from a supply ramp (see
+  Benches) they are 1.56, 4.24, 0.22, 2.90 and 6.47 % FS (`signoff sim` runs of commit 294dc9c). Two samples do not give the
+  offset sigma, which is not estimated.
+  In the same run every dsm_tran run reached its last clock, and at ss_cold the settled codes now
+  span three neighbouring codes (1 to 3 at level -0.5; 4 to 6 at level 0.5, with one clock of 7 in
+  200), where the earlier quantizer's codes had stepped between 0 and 4.
 - The whole modulator's transient stopped at its first step with "timestep too small", because the SR
   latch of each comparator held a metastable state in the operating point. Power-down now clears the
   latch.
@@ -145,6 +147,27 @@ Benches
   1 Gohm, because 10 Mohm on its 170 fF units cut its low-frequency loop gain so far that no
   crossover was found at ss_cold. Both decks now converge directly at every corner (see the OTA
   entries above).
+- With the third quantizer in them, integ2_loop at ss_cold and noise at ss, 85 C again found their
+  operating point only through the transient fallback (clean-clone CI run of commit 9a8f29b). In
+  integ2_loop the quantizer's seven threshold nodes and their bottom plates float in the bench's
+  static phase 1, on capacitors and junctions alone. The bench now holds the quantizer in its reset
+  phase (P2 and P2E high), which ties them to VCMI and the taps; they touch no summer node, so the
+  summer's load is unchanged. The noise bench still held its virtual grounds through 1 Gohm, which
+  junction leakage at 85 C moves by volts; 10 Mohm, as in the loop benches, converges directly at
+  every corner, and the estimate at ss, 85 C moved from 43.9 uV (fallback) to 43.7 uV
+  (`signoff sim`, commit 294dc9c, schematic).
+- The quantizer bench started with its supplies up. Its operating point needed source stepping at
+  every corner, and at the crossing of ss transistors, 1.08 V, -20 C with best-case resistors and
+  capacitors neither source stepping nor the transient fallback found one (`make crossings`,
+  commit 9a8f29b). A larger rshunt, more gmin or source steps and a nodeset on the threshold
+  nodes did not mend it, and even without the quantizer the bench needed source stepping. The
+  bench now ramps every supply, reference and input from 0 V in 200 ns and tests after 6 us, so
+  its operating point is the unpowered circuit. At ss_cold VCMI settles with a time constant of
+  about 0.6 us, so 3 us was too short. Started this way, VCMI averaged 256.6 mV over the tests at
+  ss_cold against 247.6 mV with the supplies up at time 0, and the worst threshold error there went
+  from 2.46 to 4.24 % FS (tt 1.12 to 1.56, ff_hot 0.22 and the two mismatch samples 2.90 and 6.47
+  unchanged), still within a quarter step (7.1 % FS). Why VCMI settles 9 mV higher after a ramp is
+  not found. The bench takes about 1.7 times as long.
 - The whole modulator's operating point failed at ss_cold. The supply, references and inputs now ramp
   from 0 V in 200 ns with PD high, so the operating point is the unpowered circuit, and PD falls at
   1 us.
@@ -212,13 +235,17 @@ Layout
 Whole modulator
 ---------------
 
-- The first transistor-level sine record (tt, -6 dBFS, 512 clocks, ota1 extracted) gave an SNDR of
-  45.7 dB. Its spectrum is shaped by about 40 dB a decade above 200 kHz but flat at about -62 dBFS a
-  bin below 100 kHz, with no harmonic, as a white error of about 0.9 % FS rms at the input would give.
-  Its cause is not found. The first suspect is the quantizer, whose thresholds are about 1.5 times too wide at tt
-  (see Quantizer): in the dsm_tran runs at ss_cold the codes step between 0 and 4 at level -0.5 and
-  between 3 and 7 at level 0.5, where a loop with ideal thresholds steps between two neighbouring
-  codes. Others are the transient's tolerances (relative tolerance 5e-3 on charge held by floating
-  capacitors), charge from the sampling and DAC switches that varies from clock to clock, and the
-  references' settling under the DAC's load.
-
+- The first transistor-level sine record (tt, -6 dBFS, 512 clocks, ota1 extracted, commit 7711472)
+  gave an SNDR of 45.7 dB. Its spectrum is shaped by about 40 dB a decade above 200 kHz but flat at
+  about -62 dBFS a bin below 100 kHz, with no harmonic, as a white error of about 0.9 % FS rms at
+  the input would give. The first suspect was the quantizer, whose thresholds were about 1.5 times
+  too wide at tt (see Quantizer): in the dsm_tran runs at ss_cold the codes stepped between 0 and 4
+  at level -0.5 and between 3 and 7 at level 0.5, where a loop with ideal thresholds steps between
+  neighbouring codes.
+- With the third quantizer (`make sine CORNER=tt`, one run of commit 9a8f29b, ota1 and array1
+  extracted) the SNDR rose to 52.4 dB and the in-band floor fell by about 6 dB, to about -68 dBFS a
+  bin, but it is still flat and far above a second-order loop's quantization noise. The rest of
+  its cause is not found. Suspects are the transient's tolerances (relative tolerance 5e-3 on
+  charge held by floating capacitors), charge from the sampling and DAC switches that varies from
+  clock to clock, and the references' settling under the DAC's load. The specification judges
+  SNDR on the model, which is not built yet.

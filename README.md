@@ -57,17 +57,18 @@ not met, and the reason, are listed in `signoff/pending`.
 | First integrator phase margin, integrating / hold (deg) | 69.9 / 64.2 | 74.9 / 71.3 | 63.4 / 54.9 | 80.1 / 80.9 | integ1_loop |
 | First integrator common-mode phase margin (deg) | 117.4 | 114.5 | 117.5 | 115.0 | integ1_loop |
 | First integrator error after a 2 LSB step, code 0 / 7 (%) | | 0.33 / 0.43 | | - / 0.41 | integ1_step (`make step`) |
-| Second integrator phase margin, integrating / hold (deg) | 75.2 / 71.7 | 78.8 / 77.2 | 70.3 / 64.2 | 78.8 / 77.4 | integ2_loop |
-| Second integrator common-mode phase margin (deg) | 119.1 | 118.6 | 119.1 | 118.6 | integ2_loop |
+| Second integrator phase margin, integrating / hold (deg) | 75.1 / 71.7 | 78.7 / 77.2 | 70.2 / 64.2 | 78.8 / 77.4 | integ2_loop |
+| Second integrator common-mode phase margin (deg) | 119.0 | 118.5 | 119.1 | 118.6 | integ2_loop |
 | Bias settling after a 1 us supply ramp (us) | 1.39 | 1.95 | 0.39 | 1.95 | bias_start |
 | BIAS_OK after the bias settles, 1 us ramp (us) | 0.83 | 2.50 | 0.17 | 2.50 | bias_start |
-| In-band input noise at 85 C, estimated from .noise (uV rms) | 45.9 | 43.9 | 47.9 | 46.1 | noise |
-| Power-down current at 85 C (uA) | 0.345 | 0.070 | 1.727 | 0.069 | dsm_pd |
-| P1E ahead of P1 / P2E ahead of P2 (ns) | 0.53 / 0.56 | 0.74 / 0.80 | 0.42 / 0.45 | 0.69 / 0.76 | clk_gen |
-| Bootstraps off before the other phase, 1 to 2 / 2 to 1 (ns) | 0.78 / 0.88 | 1.09 / 1.21 | 0.60 / 0.68 | 1.21 / 1.19 | clk_gen |
-| P2D after the last DWA bit (ns) | 1.04 | 1.36 | 1.05 | 1.03 | clk_gen |
-| P2D falling after P2 (ns) | 0.20 | 0.31 | 0.14 | 0.29 | clk_gen |
-| First integrator drift, DAC held at code 0 / 7 (% FS a clock) | -0.158 / -0.207 | -0.131 / -0.197 | -0.193 / -0.220 | -0.062 / -0.124 | dac_drift |
+| In-band input noise at 85 C, estimated from .noise (uV rms) | 45.7 | 43.7 | 47.8 | 46.1 | noise |
+| Power-down current at 85 C (uA) | 0.348 | 0.071 | 1.741 | 0.069 | dsm_pd |
+| P1E ahead of P1 / P2E ahead of P2 (ns) | 0.53 / 0.56 | 0.74 / 0.79 | 0.43 / 0.45 | 0.69 / 0.76 | clk_gen |
+| Bootstraps off before the other phase, 1 to 2 / 2 to 1 (ns) | 0.77 / 0.88 | 1.10 / 1.25 | 0.59 / 0.67 | 1.21 / 1.19 | clk_gen |
+| P2D after the last DWA bit (ns) | 0.97 | 0.76 | 0.89 | 1.03 | clk_gen |
+| P2D falling after P2 (ns) | 0.19 | 0.32 | 0.14 | 0.29 | clk_gen |
+| First integrator drift, DAC held at code 0 / 7 (% FS a clock) | -0.147 / -0.219 | -0.124 / -0.205 | -0.174 / -0.237 | -0.062 / -0.124 | dac_drift |
+| Worst quantizer threshold against its ideal (% FS, a quarter step is 7.1) | 1.56 | 4.24 | 0.22 | - | quant |
 
 The step row comes from `make step` runs outside CI (the schematic core's at code 7 only, from an
 earlier run). In the clock bench the logic is its kit-cell netlist, so the DWA selection
@@ -82,37 +83,40 @@ first clock at which it is high.
 
 | Run | Start-up error (% FS) | Mean error (% FS) | READY (clock) | Power (uW) |
 |---|---|---|---|---|
-| tt, level -0.5 | 0.29 | 0.29 | 50 | 145.1 |
-| tt, level 0 | 0.29 | 0.29 | 50 | 145.8 |
-| tt, level 0.5 | 0.14 | 0.14 | 50 | 145.5 |
-| ss_cold, level -0.5 | 1.04 | 0.14 | 57 | 79.0 |
-| ss_cold, level 0 | 0.75 | 0.14 | 57 | 77.6 |
-| ss_cold, level 0.5 | 0.75 | 0.14 | 57 | 79.6 |
-| ff_hot, level -0.5 | 0.29 | 0.29 | 45 | 308.1 |
-| ff_hot, level 0 | 0.14 | 0.14 | 45 | 308.7 |
-| ff_hot, level 0.5 | 0.14 | 0.14 | 45 | 308.3 |
-| tt mismatch sample 1, level -0.5 | 0.61 | 0.29 | 49 | 140.3 |
-| tt mismatch sample 2, level -0.5 | 0.29 | 0.29 | 50 | 132.9 |
-| tt mismatch sample 1, level 0.5 | 0.14 | 0.14 | 49 | 140.7 |
-| tt mismatch sample 2, level 0.5 | 0.29 | 0.29 | 50 | 133.3 |
+| tt, level -0.5 | 0.14 | 0.14 | 50 | 155.0 |
+| tt, level 0 | 0.75 | 0.14 | 50 | 155.9 |
+| tt, level 0.5 | 0.14 | 0.14 | 50 | 155.5 |
+| ss_cold, level -0.5 | 0.14 | 0.14 | 57 | 83.2 |
+| ss_cold, level 0 | 0.29 | 0.29 | 57 | 84.3 |
+| ss_cold, level 0.5 | 1.18 | 0.29 | 57 | 83.8 |
+| ff_hot, level -0.5 | 0.29 | 0.29 | 45 | 330.3 |
+| ff_hot, level 0 | 0.61 | 0.29 | 45 | 330.9 |
+| ff_hot, level 0.5 | 0.61 | 0.29 | 45 | 330.6 |
+| tt mismatch sample 1, level -0.5 | 0.61 | 0.29 | 49 | 150.5 |
+| tt mismatch sample 2, level -0.5 | 0.14 | 0.14 | 50 | 143.0 |
+| tt mismatch sample 1, level 0.5 | 0.14 | 0.14 | 49 | 150.9 |
+| tt mismatch sample 2, level 0.5 | 0.29 | 0.29 | 50 | 143.5 |
 
-The power row of the specification is judged at tt and level 0 (145.8 uW against 400 uW).
+The power row of the specification is judged at tt and level 0 (155.9 uW against 400 uW). The
+third quantizer, with its preamplifiers, raised it from 145.8 uW. In the two tt mismatch samples of the quantizer
+bench the worst threshold error is 2.90 and 6.47 % FS (row quant_threshold_mismatch).
 
 Started from a 100 us supply ramp with PD low (`make ramp CORNER=tt`, level 0.5, schematic), the
 modulator raised READY 2.6 us before VDD reached 90 % of its final value, and the mean of the 32
 clocks from READY lay within 0.29 % FS of the mean of the next 100 clocks.
 
-A -6 dBFS sine of 23.4 kHz (bin 3 of 512 clocks) at tt gave an SNDR of 45.7 dB in 100 kHz
-(`make sine CORNER=tt`, one run of commit 7711472: ota1 extracted, array1 as schematic, the
-earlier 150 fF boost capacitor, logic through d_cosim, about 80 CPU minutes). The spectrum below is drawn by `scripts/plot_spectrum.py`
-from the codes that run saved.
+A -6 dBFS sine of 23.4 kHz (bin 3 of 512 clocks) at tt gave an SNDR of 52.4 dB in 100 kHz
+(`make sine CORNER=tt`, one run of commit 9a8f29b: ota1 and array1 extracted, the other blocks as
+schematics, logic through d_cosim, about 80 CPU minutes). The spectrum below is drawn by
+`scripts/plot_spectrum.py` from the codes that run saved.
 
 ![Output spectrum at tt, -6 dBFS](doc/sine_spectrum.png)
 
 The quantization noise rises by about 40 dB a decade above 200 kHz, as a second-order loop's
-should, but below 100 kHz the floor is flat at about -62 dBFS a bin and holds no harmonic, far
-above a second-order loop's quantization noise. Its cause is not found yet. The quantizer's
-thresholds, about 1.5 times too wide, are the first suspect (design failures, Whole modulator).
+should, but below 100 kHz the floor is flat at about -68 dBFS a bin and holds no harmonic, far
+above a second-order loop's quantization noise. With the earlier quantizer, whose thresholds were
+about 1.5 times too wide, the same record gave 45.7 dB and a floor near -62 dBFS (commit 7711472).
+The rest of the floor's cause is not found (design failures, Whole modulator).
 
 ## Layout
 
