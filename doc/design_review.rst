@@ -197,8 +197,9 @@ a row, whether it is mended yet or not.
      - About 4.5 s of CPU a clock at tt.
      - costs the CI aim
      - Not mended. The step may grow to 2 ns between bursts, but each clock still takes about 266
-       steps, 145 of them in the bursts after the two edges. The clean-clone CI run with the drawn
-       core extracted took 69 minutes on 8 cores against the 60-minute aim.
+       steps, 145 of them in the bursts after the two edges. The clean-clone CI run of commit
+       03fd883, with the drawn core extracted and the third quantizer, took 69 minutes on 8 cores
+       against the 60-minute aim (6.5 to 7.0 s a clock with five to eight runs at once).
      - The README benchmark.
 
 Review of the second landing

@@ -101,7 +101,8 @@ The power row of the specification is judged at tt and level 0 (155.9 uW against
 third quantizer, with its preamplifiers, raised it from 145.8 uW. In the two tt mismatch samples of the quantizer
 bench the worst threshold error is 2.90 and 6.47 % FS (row quant_threshold_mismatch).
 
-Started from a 100 us supply ramp with PD low (`make ramp CORNER=tt`, level 0.5, schematic), the
+Started from a 100 us supply ramp with PD low (`make ramp CORNER=tt`, level 0.5, schematic core and the
+earlier quantizer, one run recorded in commit 9420fd6, not run again on this design), the
 modulator raised READY 2.6 us before VDD reached 90 % of its final value, and the mean of the 32
 clocks from READY lay within 0.29 % FS of the mean of the next 100 clocks.
 
@@ -209,7 +210,8 @@ phases. The 13 runs of `signoff run` need about 7.5 CPU hours, so they alone hol
 an hour. The sine bench needs 576 clocks, about 70 CPU minutes a corner, so `make sine CORNER=tt`
 runs it outside CI, as `make ramp CORNER=tt` does with the start from a 100 us supply ramp.
 
-The clean-clone `.ci/run` of this design took 69 minutes on this 8-core machine, against the
-60-minute aim. Its 13 dsm_tran runs, with ota1 and array1 extracted, took 2,183 to 2,318 s each with
-eight at once (7.4 to 7.8 s a clock) and 1,726 to 1,797 s with five at once, and every one reached
-its last clock with the figures of the table above.
+The clean-clone `.ci/run` of this design (commit 03fd883, with an empty HOME) took 69 minutes on
+this 8-core machine, against the 60-minute aim, and ended SIGNOFF OPEN for `signoff/dsm.toml` (only
+the rows in `signoff/pending` open) and SIGNOFF PASS for `signoff/integ1.toml`. Its 13 dsm_tran
+runs, with ota1 and array1 extracted, took 1,930 to 2,081 s each (6.5 to 7.0 s a clock) with five
+to eight at once, and every one reached its last clock with the figures of the table above.
