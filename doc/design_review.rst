@@ -197,7 +197,9 @@ a row, whether it is mended yet or not.
      - About 4.5 s of CPU a clock at tt.
      - costs the CI aim
      - Not mended. The step may grow to 2 ns between bursts, but each clock still takes about 266
-       steps, 145 of them in the bursts after the two edges. The clean-clone CI run of commit
+       steps, 145 of them in the bursts after the two edges. On a 40-clock tt copy a 4 ns step cap
+       and a relative tolerance of 1e-2 each kept every code and saved 17 and 23 % of the CPU time,
+       but neither has run the whole set yet (design failures, Simulation time; pending ci_time). The clean-clone CI run of commit
        03fd883, with the drawn core extracted and the third quantizer, took 69 minutes on 8 cores
        against the 60-minute aim (6.5 to 7.0 s a clock with five to eight runs at once).
      - The README benchmark.

@@ -198,6 +198,31 @@ Benches
 - A netlist `.save` of a few vectors broke the transient of the clock generator at a clock edge in
   ngspice 45. The decks save their vectors inside `.control`.
 
+Simulation time
+---------------
+
+- The clean-clone CI takes 69 minutes on 8 cores against the 60-minute aim of the design review
+  (C10). Its 13 dsm_tran runs of 296 clocks take 1,930 to 2,081 s each with five to eight at once
+  (commit 03fd883), and 13 runs on 8 cores need two rounds, so each run must fall to about 27
+  minutes, about a fifth less. Three settings were tried on a 40-clock copy of the tt, level 0 run
+  (four runs at once, one thread each, commit 03fd883). The landed setting is a 2 ns step cap, a
+  relative tolerance of 5e-3 and trtol 1, which the XSPICE devices set.
+
+  ========================  ==========  =================  ===============================
+  Setting                   CPU (s)     Steps a clock      Codes against the landed setting
+  ========================  ==========  =================  ===============================
+  landed                    340         271                -
+  TMAX 4 ns                 284         212                all 40 the same
+  reltol 1e-2               260         219                all 40 the same
+  trtol 7 (xtrtol)          242         172                11 of 40 differ
+  ========================  ==========  =================  ===============================
+
+  trtol 7 moves the codes, and ngspice stepped through clock edges with it in the clock bench, so
+  it is not used. A step cap of 4 ns and a relative tolerance of 1e-2 each keep the codes and
+  together may reach the aim, but a transient setting lands only once every run of the whole set
+  reaches its last clock in one clean-clone run, which has not been done. The aim stays open in
+  `signoff/pending` (ci_time).
+
 Layout
 ------
 

@@ -203,15 +203,18 @@ These targets run longer records outside CI, at one corner each:
 ## Simulation time
 
 A whole-modulator run of 296 clocks (dsm_tran, one ngspice thread, relative tolerance 5e-3, steps
-of at most 2 ns) took 2,020 to 2,230 s with four to eight runs at once on this 8-core machine, about
-80,000 time points each. That is 7.4 s a clock at tt and 7.0 to 7.5 s at ss_cold, of which about
-145 steps a clock fall in the bursts after the two clock edges and 120 in the quiet rest of the
-phases. The 13 runs of `signoff run` need about 7.5 CPU hours, so they alone hold 8 cores for about
-an hour. The sine bench needs 576 clocks, about 70 CPU minutes a corner, so `make sine CORNER=tt`
+of at most 2 ns) has about 80,000 time points. In the clean-clone run named below it took 6.5 to
+6.8 s a clock at tt and 6.8 to 6.9 s at ss_cold with five to eight runs at once on this 8-core
+machine. About 145 steps a clock fall in the bursts after the two clock edges and 120 in the quiet
+rest of the phases. The 13 runs of `signoff run` need about 7.2 CPU hours, so they alone hold 8
+cores for about an hour. The sine bench needs 576 clocks, about 70 CPU minutes a corner, so `make sine CORNER=tt`
 runs it outside CI, as `make ramp CORNER=tt` does with the start from a 100 us supply ramp.
 
 The clean-clone `.ci/run` of this design (commit 03fd883, with an empty HOME) took 69 minutes on
 this 8-core machine, against the 60-minute aim, and ended SIGNOFF OPEN for `signoff/dsm.toml` (only
 the rows in `signoff/pending` open) and SIGNOFF PASS for `signoff/integ1.toml`. Its 13 dsm_tran
 runs, with ota1 and array1 extracted, took 1,930 to 2,081 s each (6.5 to 7.0 s a clock) with five
-to eight at once, and every one reached its last clock with the figures of the table above.
+to eight at once, and every one reached its last clock with the figures of the table above. On a
+40-clock copy of the tt run, a 4 ns step cap and a relative tolerance of 1e-2 each kept every code
+and cut the CPU time by 17 and 23 %, but neither has yet run the whole set, so the aim stays open
+(`signoff/pending`, ci_time; design failures, Simulation time).
