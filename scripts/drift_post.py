@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from scripts import measure  # noqa: E402
 
 NAMES = ["vdd", "clk", "rsti", "bias_ok", "i1p", "i1n", "i2p", "i2n"]
-FULL_SCALE = 0.6
+FULL_SCALE = measure.FULL_SCALE
 CLOCKS = 8
 
 # Phase 2 ends a few ns after the bench clock rises (the clock generator's delay), so a sample

@@ -3,6 +3,7 @@
 import numpy as np
 
 LEVELS = 8
+FULL_SCALE = 0.6  # differential full scale, V
 VALID_START = 64
 SETTLED_START = 96
 SETTLED_CLOCKS = 200

@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from scripts import measure  # noqa: E402
 
-FULL_SCALE = 0.6
+FULL_SCALE = measure.FULL_SCALE
 STEP = 2 * FULL_SCALE / 7
 COMPARATORS = 7
 WAVE_NAMES = ["latch", "p2e", "sump", "sumn", "center"]
@@ -32,6 +32,9 @@ RESET_ON = 0.1
 def ideal_threshold(k):
     """Ideal threshold of comparator k at the summer's differential input, in V."""
     return (k - 3) * STEP
+
+
+IDEAL = np.array([ideal_threshold(k) for k in range(COMPARATORS)])
 
 
 def read_tests(path):
@@ -74,8 +77,7 @@ def thresholds(tests):
 
 def errors_pct(found):
     """Error of each threshold against its ideal, in % of full scale."""
-    ideal = np.array([ideal_threshold(k) for k in range(COMPARATORS)])
-    return (np.asarray(found) - ideal) / FULL_SCALE * 100
+    return (np.asarray(found) - IDEAL) / FULL_SCALE * 100
 
 
 def worst(values):
@@ -88,8 +90,7 @@ def worst(values):
 
 def scale_and_shift(found):
     """Least-squares gain and shift of the thresholds against their ideals."""
-    ideal = np.array([ideal_threshold(k) for k in range(COMPARATORS)])
-    gain, shift = np.polyfit(ideal, np.asarray(found), 1)
+    gain, shift = np.polyfit(IDEAL, np.asarray(found), 1)
     return float(gain), float(shift / FULL_SCALE * 100)
 
 
