@@ -93,7 +93,8 @@ Quantizer
   threshold error was 1.12 % FS at tt, 2.46 % FS at ss_cold and 0.22 % FS at ff_hot, and 2.90 and
   6.47 % FS in the two tt mismatch samples, against a quarter step (7.1 % FS, rows quant_threshold
   and quant_threshold_mismatch). With the quantizer bench started from a supply ramp (see
-  Benches) they are 1.56, 4.24, 0.22, 2.90 and 6.47 % FS (`signoff sim` runs of commit 294dc9c). Two samples do not give the
+  Benches) they are 1.56, 4.24, 0.22, 2.90 and 6.47 % FS (`signoff sim` runs of commit 294dc9c,
+  schematic). Two samples do not give the
   offset sigma, which is not estimated.
   In the same run every dsm_tran run reached its last clock, and at ss_cold the settled codes now
   span three neighbouring codes (1 to 3 at level -0.5; 4 to 6 at level 0.5, with one clock of 7 in
@@ -155,7 +156,7 @@ Benches
   summer's load is unchanged. The noise bench still held its virtual grounds through 1 Gohm, which
   junction leakage at 85 C moves by volts; 10 Mohm, as in the loop benches, converges directly at
   every corner, and the estimate at ss, 85 C moved from 43.9 uV (fallback) to 43.7 uV
-  (`signoff sim`, commit 294dc9c, schematic).
+  (`signoff sim`, commit 294dc9c, ota1 and array1 extracted, the other blocks as schematics).
 - The quantizer bench started with its supplies up. Its operating point needed source stepping at
   every corner, and at the crossing of ss transistors, 1.08 V, -20 C with best-case resistors and
   capacitors neither source stepping nor the transient fallback found one (`make crossings`,
@@ -205,7 +206,7 @@ Simulation time
   (C10). Its 13 dsm_tran runs of 296 clocks take 1,930 to 2,081 s each with five to eight at once
   (commit 03fd883), and 13 runs on 8 cores need two rounds, so each run must fall to about 27
   minutes, about a fifth less. Three settings were tried on a 40-clock copy of the tt, level 0 run
-  (four runs at once, one thread each, commit 03fd883). The landed setting is a 2 ns step cap, a
+  (four runs at once, one thread each, commit 03fd883, ota1 and array1 extracted). The landed setting is a 2 ns step cap, a
   relative tolerance of 5e-3 and trtol 1, which the XSPICE devices set.
 
   ========================  ==========  =================  ===============================

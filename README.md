@@ -43,7 +43,7 @@ for `(2k - 7) / 7` of full scale, and full scale is 0.6 V differential peak.
 
 ## Results
 
-The first three columns come from the clean-clone `.ci/run` of this design, in which every bench
+The first three columns come from the clean-clone `.ci/run` of commit 03fd883, in which every bench
 simulates ota1 and array1 from their extracted netlists (wire capacitance) and the other blocks as
 schematics with estimated wire loads. The last column repeats ss_cold from `signoff sim` runs of
 earlier commits with the first integrator's schematic, for comparison. No single run made that
@@ -76,8 +76,8 @@ arrives with its own delay, and the input steps between -1 and +1 of full scale 
 every DWA bit moves with at least half a step of comparator overdrive.
 
 The whole modulator converts on transistors at every corner. Each of the 13 runs of dsm_tran
-that `signoff run` makes reached its last clock (296) in the clean-clone `.ci/run` of this design
-(ota1 and array1 extracted, logic through d_cosim). Start-up error is the mean of clocks 64 to 95
+that `signoff run` makes reached its last clock (296) in the clean-clone `.ci/run` of commit 03fd883
+(ota1 and array1 extracted, the other blocks as schematics, logic through d_cosim). Start-up error is the mean of clocks 64 to 95
 against the mean of clocks 96 to 295, mean error that mean against the ideal level, and READY the
 first clock at which it is high.
 
@@ -98,8 +98,9 @@ first clock at which it is high.
 | tt mismatch sample 2, level 0.5 | 0.29 | 0.29 | 50 | 143.5 |
 
 The power row of the specification is judged at tt and level 0 (155.9 uW against 400 uW). The
-third quantizer, with its preamplifiers, raised it from 145.8 uW. In the two tt mismatch samples of the quantizer
-bench the worst threshold error is 2.90 and 6.47 % FS (row quant_threshold_mismatch).
+third quantizer, with its preamplifiers, raised it from 145.8 uW (clean-clone run of commit ddd4f6e). In the two tt mismatch samples of the
+quantizer bench (same run of commit 03fd883, schematic) the worst threshold error is 2.90 and
+6.47 % FS (row quant_threshold_mismatch).
 
 Started from a 100 us supply ramp with PD low (`make ramp CORNER=tt`, level 0.5, schematic core and the
 earlier quantizer, one run recorded in commit 9420fd6, not run again on this design), the
@@ -134,6 +135,10 @@ The picture is made by `make plots` from the GDS that `make layout` writes.
 |---|---|---|---|---|
 | ota1 | 8,823 | 841 | clean | match |
 | array1 | 27,967 | 921 | clean | match |
+
+Area, DRC and LVS come from `signoff run signoff/integ1.toml` in the clean-clone run of commit
+03fd883, and the wiring capacitance from the extraction of the same layout in the clean-clone run
+of commit ddd4f6e.
 
 In ota1 the input pair and the PMOS output loads are common-centroid, and the first-stage loads,
 output devices, nulling resistors and capacitors are mirrored about the centre line. The unit
