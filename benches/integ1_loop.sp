@@ -3,6 +3,8 @@ First integrator loop gain in both phases
 * sense node and the load gates (common mode), by Middlebrook's voltage and current
 * injection, so the OTA keeps its real load on both sides of the break.
 
+.include $ROOT/spice/quantizer.spice
+
 * integrator with its next stage, phases set by static levels
 .subckt rig VDD PD P1 P1B P1E P2 P2B P2E P2D P2DB
 + HI0 HI1 HI2 HI3 HI4 HI5 HI6 HI7 HIB0 HIB1 HIB2 HIB3 HIB4 HIB5 HIB6 HIB7 LO0 LO1 LO2 LO3 LO4 LO5 LO6 LO7 LOB0 LOB1 LOB2 LOB3 LOB4 LOB5 LOB6 LOB7 
@@ -18,11 +20,14 @@ r2a VG2P VCMI 1meg
 r2b VG2N VCMI 1meg
 r2c O2P VCMI 1meg
 r2d O2N VCMI 1meg
-* the summer sees I1 in phase 1. Its seven comparators are replaced by their gate load, 35 fF a
-* side, because their latches made the operating point of this deck fail.
+* the summer and quantizer see I1 in phase 1
 xsum VDD 0 INP INN CM VCMI LP LN VCMI VCMI GSP GSN GSV P1 P2 P2E SUMP SUMN summer
-xgatep SUMP 0 cparasitic c=35f
-xgaten SUMN 0 cparasitic c=35f
+* The quantizer is powered with LATCH low, so the preamplifiers are biased and their input gates
+* load the summer with their channel, while the StrongARM latches sit in reset. The threshold
+* nodes are held in their reset phase (P1 low, P2 and P2E high), tied to VCMI, because in phase 1
+* they float on capacitors and junctions alone and the direct operating point then fails. They
+* touch no summer node, so the summer's load is the same in either phase.
+xquant VDD 0 PD 0 0 VDD VDD VCMI SUMP SUMN REFP REFN T0 T1 T2 T3 T4 T5 T6 quantizer
 * bench references and input at the common mode
 vrp REFP 0 0.943
 vrn REFN 0 0.257

@@ -13,12 +13,12 @@ xota VDD 0 PD VGN VGP OP ON IB2 VCMI P1 P2 P1B P2B CMS CMG ota2
 xarray VDD 0 VCMI VCMI VCMI P1 P2 P2E 0 VGP VGN LP LN array2
 * summer and quantizer see I2 in phase 1
 xsum VDD 0 INP INN CM VCMI VCMI VCMI LP LN GSP GSN GSV P1 P2 P2E SUMP SUMN summer
-* comparators held in power-down: their gates load the summer, and their latches hold no
-* metastable state in the operating point. The threshold nodes are held in their reset phase
-* (P1 low, P2 and P2E high), tied to VCMI: in phase 1 they float on capacitors and junctions
-* alone, and at ss_cold the direct operating point then failed. They touch no summer node, so
-* the summer's load is the same in either phase.
-xquant VDD 0 VDD 0 0 VDD VDD VCMI SUMP SUMN REFP REFN T0 T1 T2 T3 T4 T5 T6 quantizer
+* The quantizer is powered with LATCH low, so the preamplifiers are biased and their input gates
+* load the summer with their channel, while the StrongARM latches sit in reset. The threshold
+* nodes are held in their reset phase (P1 low, P2 and P2E high), tied to VCMI, because in phase 1
+* they float on capacitors and junctions alone and at ss_cold the direct operating point then
+* failed. They touch no summer node, so the summer's load is the same in either phase.
+xquant VDD 0 PD 0 0 VDD VDD VCMI SUMP SUMN REFP REFN T0 T1 T2 T3 T4 T5 T6 quantizer
 * bench references and input at the common mode
 vrp REFP 0 0.943
 vrn REFN 0 0.257

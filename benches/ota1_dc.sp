@@ -36,8 +36,13 @@ vinjn inn fbn dc 0 ac 0.5 180
 * integrating capacitors, 8 Cu, with a DC path for the operating point
 xcip outn fbp cap_cmim w=7.5e-6 l=7.5e-6 m=8
 xcin outp fbn cap_cmim w=7.5e-6 l=7.5e-6 m=8
-rdcp outn fbp 1g
-rdcn outp fbn 1g
+rdcp dcp fbp 1g
+rdcn dcn fbn 1g
+
+* differential output offset, half in each DC path
+.param offset = 0
+voffp dcp outn dc {offset / 2}
+voffn dcn outp dc {-offset / 2}
 
 * sampling and DAC units, 8.5 Cu, bottom plates on the reference
 xcsp fbp vref cap_cmim w=7.5e-6 l=7.5e-6 m=8
@@ -75,5 +80,49 @@ let ugf_mhz = ugf / 1e6
 let gbw_mhz = gbw / 1e6
 let pm_deg = 180 + phase_ugf
 print gain_db ugf_mhz pm_deg gbw_mhz
+
+* gain against output offset
+* Every plot is destroyed before an analysis and each result starts at a sentinel, so a failed
+* analysis cannot leave an earlier value to be printed.
+set failed = 0
+set sign = -1
+set mv_end = _mv
+set db_end = _db
+foreach side m p
+  foreach mv 340 300 250 170 100
+    destroy all
+    let target = $sign * $mv / 1000
+    alterparam offset = $&target
+    reset
+
+    * offset reached, within 5 % of the target
+    let reached = 1e9
+    op
+    let reached = v(outp) - v(outn)
+    if abs(reached - target) < 0.05 * abs(target)
+      let reached_mv = 1000 * reached
+      echo "out_$side$mv$mv_end = $&reached_mv"
+    else
+      echo "error: output offset $&reached V, target $&target V"
+      set failed = 1
+    end
+
+    * gain at 10 Hz
+    destroy all
+    let gain = 1e9
+    ac lin 1 10 10
+    let gain = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
+    if gain < 1e9
+      echo "gain_$side$mv$db_end = $&gain"
+    else
+      echo "error: no gain at offset $side$mv"
+      set failed = 1
+    end
+  end
+  set sign = 1
+end
+if $failed = 1
+  quit 1
+end
 .endc
 .end

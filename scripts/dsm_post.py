@@ -16,6 +16,11 @@ FIRST_EDGE = POWER_UP + 125e-9
 SOURCES = ["vdd", "refp0", "refn0", "cm0"]
 CLOCKS = measure.SETTLED_START + measure.SETTLED_CLOCKS
 
+# Sine record
+SINE_START = 64
+SINE_CLOCKS = 512
+SINE_BIN = 3
+
 # After a slow supply ramp the 32 clocks from READY are held against the next 100.
 FIRST_EDGE_RAMP = 125e-9
 RAMP_VALID = 32
@@ -54,10 +59,11 @@ def sine(folder):
     vdd = float(np.median(wave["vdd"]))
     print(f"reading {time.size} points, VDD {vdd:.3f} V")
     codes = measure.sample_codes(time, [wave["code0"], wave["code1"], wave["code2"]],
-                                 FIRST_EDGE + 64 * PERIOD, PERIOD, 512, vdd)
+                                 FIRST_EDGE + SINE_START * PERIOD, PERIOD, SINE_CLOCKS, vdd)
     levels = measure.code_level(codes)
     np.savetxt(folder / "dsm_sine_codes.txt", codes, fmt="%d")
-    print(f"sndr_db = {measure.sndr_db(levels, 3, 12):.2f}")
+    sndr = measure.sndr_db(levels, SINE_BIN, measure.band_bins(SINE_CLOCKS), window="hann")
+    print(f"sndr_db = {sndr:.2f}")
 
 
 def ramp(folder):

@@ -1,9 +1,12 @@
 # Modulator output measurements
 
 import numpy as np
+from scipy.signal import get_window
 
 LEVELS = 8
 FULL_SCALE = 0.6  # differential full scale, V
+CLOCK_HZ = 4e6
+BAND_HZ = 100e3
 VALID_START = 64
 SETTLED_START = 96
 SETTLED_CLOCKS = 200
@@ -77,15 +80,59 @@ def average_power_uw(time, volts, amps):
     return total * 1e6
 
 
-def sndr_db(levels, signal_bin, band_bins):
-    """SNDR of a coherent sine record, rectangular window, DC excluded."""
+def band_bins(count):
+    """Number of whole DFT bins of a count-clock record that lie in the signal band."""
+    if count < 1:
+        raise ValueError("empty record")
+    return int(np.floor(count * BAND_HZ / CLOCK_HZ))
+
+
+# Half-width in bins of the lobe of a sine on an exact bin
+LOBE_HALF_WIDTH = {"hann": 1, "blackmanharris": 3}
+
+
+def window(name, count):
+    """Periodic (DFT-even) window, so a sine on an exact bin fills 2 * half-width + 1 bins."""
+    if name not in LOBE_HALF_WIDTH:
+        raise ValueError(f"unknown window {name!r}, expected one of {sorted(LOBE_HALF_WIDTH)}")
+    if count < 1:
+        raise ValueError("empty window")
+    return get_window(name, count, fftbins=True)
+
+
+# The argument of sndr_db hides the function of the same name.
+window_of = window
+
+
+def sndr_db(levels, signal_bin, band_bins, window="hann"):
+    """SNDR of a coherent sine record, windowed, with the noise scaled to the whole band.
+
+    Harmonics count as noise. The window's DC bins and the signal's lobe are left out of
+    the noise, and the remaining in-band bins stand for the whole band.
+    """
+    half = LOBE_HALF_WIDTH.get(window)
+    if half is None:
+        raise ValueError(f"unknown window {window!r}")
     levels = np.asarray(levels, dtype=float)
-    if not 0 < signal_bin <= band_bins < levels.size // 2:
-        raise ValueError("signal bin outside the band")
-    power = np.abs(np.fft.rfft(levels - levels.mean())) ** 2
-    signal = power[signal_bin]
-    noise = power[1:band_bins + 1].sum() - signal
-    if signal <= 0 or noise <= 0:
+    if levels.ndim != 1 or not np.all(np.isfinite(levels)):
+        raise ValueError("the record is not a finite series")
+    if band_bins >= levels.size // 2:
+        raise ValueError(f"band of {band_bins} bins reaches half the record of {levels.size}")
+    if signal_bin - half <= half or signal_bin + half > band_bins:
+        raise ValueError(f"signal lobe {signal_bin - half}..{signal_bin + half} touches the DC bins "
+                         f"0..{half} or leaves the band 1..{band_bins}")
+    noise_bins = [b for b in range(half + 1, band_bins + 1) if abs(b - signal_bin) > half]
+    if len(noise_bins) < 4:
+        raise ValueError(f"only {len(noise_bins)} noise bins in the band")
+
+    # remove the mean, then window
+    shaped = (levels - levels.mean()) * window_of(window, levels.size)
+    power = np.abs(np.fft.rfft(shaped)) ** 2
+
+    # scale the noise bins to the whole band
+    signal = power[signal_bin - half:signal_bin + half + 1].sum()
+    noise = power[noise_bins].sum() * band_bins / len(noise_bins)
+    if not (signal > 0 and noise > 0):
         raise ValueError("no signal or no noise in band")
     return float(10 * np.log10(signal / noise))
 

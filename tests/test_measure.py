@@ -101,10 +101,11 @@ def test_sndr_of_sine_with_known_in_band_tones():
     n = 512
     k = np.arange(n)
     sine = 0.5 * np.sin(2 * np.pi * 3 * k / n)
-    # eleven in-band tones of 1 mV and one out of band that must not count
-    tones = sum(1e-3 * np.sin(2 * np.pi * b * k / n) for b in range(1, 13) if b != 3)
-    outside = 0.1 * np.sin(2 * np.pi * 40 * k / n)
-    expected = 10 * np.log10(0.125 / (11 * 0.5e-6))
+    # two tones of 1 mV whose Hann lobes lie apart in noise bins 5 to 12, and two out of band
+    tones = 1e-3 * np.sin(2 * np.pi * 6 * k / n) + 1e-3 * np.cos(2 * np.pi * 10 * k / n)
+    outside = 0.1 * np.sin(2 * np.pi * 40 * k / n) + 0.1 * np.sin(2 * np.pi * 20 * k / n)
+    # the eight noise bins stand for the twelve of the band
+    expected = 10 * np.log10(0.125 / (2 * 0.5e-6 * 12 / 8))
     assert measure.sndr_db(sine + tones + outside, 3, 12) == pytest.approx(expected, abs=0.01)
 
 
@@ -113,7 +114,9 @@ def test_sndr_counts_third_harmonic_in_band():
     k = np.arange(n)
     sine = 0.5 * np.sin(2 * np.pi * 3 * k / n)
     third = 0.5e-3 * np.sin(2 * np.pi * 9 * k / n)
-    assert measure.sndr_db(sine + third + 1e-6 * np.sin(2 * np.pi * 7 * k / n), 3, 12) == pytest.approx(60.0, abs=0.1)
+    expected = 60.0 - 10 * np.log10(12 / 8)
+    got = measure.sndr_db(sine + third + 1e-6 * np.sin(2 * np.pi * 7 * k / n), 3, 12)
+    assert got == pytest.approx(expected, abs=0.01)
 
 
 def test_sndr_with_signal_out_of_band_fails():

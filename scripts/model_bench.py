@@ -1,0 +1,304 @@
+#!/usr/bin/env python3
+# Modulator model from the block benches
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from scripts import measure, quant_post  # noqa: E402
+
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+MODEL_SOURCES = [ROOT / "rtl" / "dsm_ctrl.sv", ROOT / "model" / "dsm_model.sv"]
+STDCELLS = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+MISMATCH_LIB = KIT / "libs.tech" / "ngspice" / "models" / "capacitors_mod_mismatch.lib"
+
+SWINGS_MV = [-340, -300, -250, -170, -100, 0, 100, 170, 250, 300, 340]
+
+# The integrating half phase is 125 ns less the non-overlap and the switch edges, about 3 ns
+# at ss_cold in the clock bench.
+SETTLE_NS = 122.0
+
+# Long records: 8192 clocks with the sine on a prime bin near 23 kHz, so that the second and
+# third harmonics fall in band, measured from clock 128 after a start at clock 64.
+RECORD = 8192
+SIGNAL_BIN = 47
+SINE_START = 64
+RECORD_START = 128
+
+# Records of the transistor sine bench: bin 3 of 512 from clock 48, measured from clock 64.
+SHORT_RECORD = 512
+SHORT_BIN = 3
+SHORT_SINE_START = 48
+SHORT_RECORD_START = 64
+
+# Comparator offset sigma, from the spread of 20 mismatch samples of the quantizer bench at
+# ss_cold (README, Model), applied with the model's own fixed seed.
+THRESHOLD_SIGMA_PCT = 1.0
+
+LOSS_SIGMA = 0.01
+LOSS_SEEDS = [1, 2, 3, 4, 5]
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+def parse_figures(text):
+    """Figures that a deck prints as 'name = number'; a value that is not a number fails."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise ValueError(f"figure {match.group(1)} is not a number: {match.group(2)}") from None
+        if not np.isfinite(value):
+            raise ValueError(f"figure {match.group(1)} is not finite")
+        figures[match.group(1)] = value
+    return figures
+
+
+def deck_text(deck, header, netlist, params):
+    """A bench deck behind the corner's header and netlist, with the kit cells that it needs."""
+    lines = Path(deck).read_text().replace("$ROOT", str(ROOT)).splitlines()
+    body = "\n".join(lines[1:])
+    netlist_text = Path(netlist).read_text()
+    defined = set(re.findall(r"(?im)^\.subckt\s+(\S+)", netlist_text))
+    wanted = sorted(set(re.findall(r"\b(sg13g2_\w+)\b", body)) - {name.lower() for name in defined})
+    kit_cells = ""
+    if wanted:
+        cells = STDCELLS.read_text()
+        for name in wanted:
+            match = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends", cells)
+            if not match:
+                raise ValueError(f"{deck}: kit cell {name} not found")
+            kit_cells += match.group(0) + "\n"
+    parts = [lines[0], f".include {header}", f".include {netlist}", kit_cells]
+    parts += [f".param {name}={value}" for name, value in params.items()]
+    return "\n".join(parts + [body, ""])
+
+
+def spiceinit():
+    osdi = KIT / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    lines += [f"osdi '{osdi / name}'" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    return "\n".join(lines) + "\n"
+
+
+def start_deck(name, deck, folder, header, netlist, params=None):
+    """Start one ngspice run of a deck in its own folder."""
+    work = Path(folder) / name
+    work.mkdir(parents=True, exist_ok=True)
+    (work / ".spiceinit").write_text(spiceinit())
+    (work / "run.sp").write_text(deck_text(deck, header, netlist, params or {}))
+    print(f"running {name} ({Path(deck).name})", flush=True)
+    log = open(work / "run.log", "w")
+    return work, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT)
+
+
+def finish_deck(work, process):
+    """Wait for a run; a failed simulation or operating point is an error."""
+    code = process.wait()
+    text = (work / "run.log").read_text(errors="replace")
+    if code != 0:
+        raise RuntimeError(f"{work.name}: ngspice exited with {code}")
+    for pattern in (r"(?m)^Error\b.*", r"(?m)^.*[Tt]imestep too small.*", r"Transient op finished"):
+        found = re.search(pattern, text)
+        if found:
+            raise RuntimeError(f"{work.name}: {found.group(0).strip()} (operating point or run failed)")
+    return parse_figures(text)
+
+
+def run_deck(name, deck, folder, header, netlist, params=None):
+    return finish_deck(*start_deck(name, deck, folder, header, netlist, params))
+
+
+def gain_table(figures, bench):
+    gains = []
+    for mv in SWINGS_MV:
+        key = "gain_db" if mv == 0 else f"gain_{'m' if mv < 0 else 'p'}{abs(mv)}_db"
+        if key not in figures:
+            raise ValueError(f"{bench}: no figure {key}")
+        gains.append(figures[key])
+    return gains
+
+
+def unit_capacitor(netlist):
+    """Width and length (um) of array1's unit, its most common cap_cmim."""
+    text = Path(netlist).read_text()
+    block = re.search(r"(?ims)^\.subckt\s+array1\s.*?^\.ends", text)
+    if not block:
+        raise ValueError("array1 not in the netlist")
+    sizes = re.findall(r"cap_cmim\s+(?:l=(\S+)\s+w=(\S+)|w=(\S+)\s+l=(\S+))", block.group(0))
+    if not sizes:
+        raise ValueError("array1 holds no cap_cmim")
+
+    def micron(text):
+        return float(text.rstrip("u")) if text.endswith("u") else float(text) * 1e6
+
+    pairs = [(micron(w or w2), micron(l or l2)) for l, w, w2, l2 in sizes]
+    values, counts = np.unique(np.array(pairs), axis=0, return_counts=True)
+    return tuple(values[np.argmax(counts)])
+
+
+def kit_area_sigma():
+    """The kit's MIM mismatch coefficient, relative sigma times sqrt(area in um2)."""
+    match = re.search(r"cap_carea_mm\s*=\s*'agauss\(1,\s*([0-9.eE+-]+)", MISMATCH_LIB.read_text())
+    if not match:
+        raise ValueError(f"{MISMATCH_LIB}: no cap_carea_mm agauss")
+    return float(match.group(1))
+
+
+def block_parameters(folder, header, netlist, quiet=False):
+    """Simulate the blocks at this corner and derive the model's parameters."""
+    folder = Path(folder)
+    benches = ROOT / "benches"
+
+    # start the long quantizer search, then run the short benches beside it
+    quant_run = start_deck("quant", benches / "quant.sp", folder, header, netlist)
+    figures = {name: run_deck(name, benches / f"{name}.sp", folder, header, netlist)
+               for name in ("ota1_dc", "ota2_dc", "ota1_slew", "integ1_loop", "integ2_loop", "noise")}
+    finish_deck(*quant_run)
+    found, _ = quant_post.thresholds(quant_post.read_tests(folder / "quant" / "quant_tests.txt"))
+
+    width, length = unit_capacitor(netlist)
+    area_sigma = kit_area_sigma()
+    params = {
+        "ota1_gain_db": (gain_table(figures["ota1_dc"], "ota1_dc"), "ota1_dc"),
+        "ota2_gain_db": (gain_table(figures["ota2_dc"], "ota2_dc"), "ota2_dc"),
+        "integ1_feedback": (figures["integ1_loop"]["crossover_mhz"] / figures["ota1_dc"]["gbw_mhz"],
+                            "integ1_loop and ota1_dc"),
+        "integ2_feedback": (figures["integ2_loop"]["crossover_mhz"] / figures["ota2_dc"]["gbw_mhz"],
+                            "integ2_loop and ota2_dc"),
+        "integ1_bw_mhz": (figures["integ1_loop"]["bw_mhz"], "integ1_loop"),
+        "integ2_bw_mhz": (figures["integ2_loop"]["bw_mhz"], "integ2_loop"),
+        "ota1_slew_vus": (min(abs(figures["ota1_slew"]["slew_vus"]), abs(figures["ota1_slew"]["slew_neg_vus"])),
+                          "ota1_slew"),
+        "ota2_slew_vus": (min(abs(figures["ota1_slew"]["slew2_vus"]), abs(figures["ota1_slew"]["slew2_neg_vus"])),
+                          "ota1_slew"),
+        "threshold_v": (list(found), "quant"),
+        "noise_uv": (figures["noise"]["inband_uv"], "noise"),
+        "unit_sigma": (area_sigma / np.sqrt(width * length), "kit mismatch and array1's unit"),
+        "threshold_sigma_v": (THRESHOLD_SIGMA_PCT / 100 * measure.FULL_SCALE, "quant, 20 samples at ss_cold"),
+    }
+    for name, (value, bench) in params.items():
+        if name.endswith("feedback") and not 0.2 < value < 0.5:
+            raise ValueError(f"{name} = {value:.3f} from {bench} is not a feedback factor of this loop")
+        if not quiet:
+            shown = " ".join(f"{v:.5g}" for v in value) if isinstance(value, list) else f"{value:.5g}"
+            if isinstance(value, list):
+                print(f"{name} from {bench}: {shown}")
+            else:
+                print(f"{name} = {shown} from {bench}")
+    return {name: value for name, (value, _) in params.items()}
+
+
+def write_parameters(path, params):
+    """The model's parameter task, as SystemVerilog."""
+    lines = ["// Written by scripts/model_bench.py from the block benches", "task automatic load_parameters();"]
+    for k, mv in enumerate(SWINGS_MV):
+        lines.append(f"    ota1_swing_v[{k}] = {mv / 1000:.3f}; ota1_gain_db[{k}] = {params['ota1_gain_db'][k]:.6g};")
+        lines.append(f"    ota2_swing_v[{k}] = {mv / 1000:.3f}; ota2_gain_db[{k}] = {params['ota2_gain_db'][k]:.6g};")
+    for name in ("integ1_feedback", "integ2_feedback", "integ1_bw_mhz", "integ2_bw_mhz", "ota1_slew_vus",
+                 "ota2_slew_vus", "noise_uv", "unit_sigma", "threshold_sigma_v"):
+        lines.append(f"    {name} = {params[name]:.8g};")
+    lines.append(f"    settle_ns = {SETTLE_NS};")
+    for k, value in enumerate(params["threshold_v"]):
+        lines.append(f"    threshold_v[{k}] = {value:.8g};")
+    lines.append("endtask")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def compile_model(folder, params):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_parameters(folder / "model_params.svh", params)
+    compiled = folder / "dsm_model.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-s", "dsm_model", "-o", str(compiled),
+                             *map(str, MODEL_SOURCES)], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise RuntimeError("model compilation failed:\n" + result.stdout + result.stderr)
+    return compiled
+
+
+def run_model(compiled, name, clocks, **settings):
+    """Run the model for a number of clocks; returns its codes and the peaks it printed."""
+    codes_path = compiled.parent / f"{name}.txt"
+    args = [f"+clocks={clocks}", f"+codes={codes_path}"]
+    for key, value in settings.items():
+        args.append(f"+{key}" if value is True else f"+{key}={value}")
+    result = subprocess.run(["vvp", "-n", str(compiled), *args], capture_output=True, text=True)
+    if result.returncode != 0 or "FATAL" in result.stdout:
+        raise RuntimeError(f"model run {name} failed:\n{result.stdout}{result.stderr}")
+    data = np.loadtxt(codes_path, ndmin=2)
+    if data.shape != (clocks, 4):
+        raise ValueError(f"model run {name}: {data.shape[0]} clocks written, {clocks} expected")
+    return data[:, 0].astype(int), parse_figures(result.stdout)
+
+
+def sine_sndr(compiled, name, amplitude, **settings):
+    """SNDR of a long model record, Blackman-Harris window."""
+    codes, peaks = run_model(compiled, name, RECORD_START + RECORD, amplitude=amplitude, signal_bin=SIGNAL_BIN,
+                             record=RECORD, sine_start=SINE_START, **settings)
+    levels = measure.code_level(codes[RECORD_START:])
+    return measure.sndr_db(levels, SIGNAL_BIN, measure.band_bins(RECORD), window="blackmanharris"), peaks
+
+
+def short_sndr(compiled, name, amplitude, **settings):
+    """SNDR of a record as long as the transistor sine bench's, Hann window."""
+    codes, _ = run_model(compiled, name, SHORT_RECORD_START + SHORT_RECORD, amplitude=amplitude,
+                         signal_bin=SHORT_BIN, record=SHORT_RECORD, sine_start=SHORT_SINE_START, **settings)
+    levels = measure.code_level(codes[SHORT_RECORD_START:])
+    return measure.sndr_db(levels, SHORT_BIN, measure.band_bins(SHORT_RECORD), window="hann")
+
+
+def dbfs(level_db):
+    return 10 ** (level_db / 20)
+
+
+def model_figures(folder, header, netlist):
+    params = block_parameters(folder, header, netlist)
+    compiled = compile_model(Path(folder) / "model", params)
+
+    # binding and stretch rows
+    sndr, peaks = sine_sndr(compiled, "sine_m6", dbfs(-6))
+    print(f"i1_peak_mv = {peaks['i1_peak_mv']:.2f}")
+    print(f"i2_peak_mv = {peaks['i2_peak_mv']:.2f}")
+    print(f"sndr_db = {sndr:.2f}")
+    sndr_m2, _ = sine_sndr(compiled, "sine_m2", dbfs(-2))
+    print(f"sndr_m2_db = {sndr_m2:.2f}")
+
+    # unit-capacitor mismatch of 1 % against none, same seeds otherwise
+    losses = []
+    for seed in LOSS_SEEDS:
+        clean, _ = sine_sndr(compiled, f"loss_{seed}_none", dbfs(-6), unit_sigma=0.0, mismatch_seed=seed,
+                             noise_seed=seed)
+        spread, _ = sine_sndr(compiled, f"loss_{seed}_sigma", dbfs(-6), unit_sigma=LOSS_SIGMA,
+                              mismatch_seed=seed, noise_seed=seed)
+        print(f"seed {seed}: {clean:.2f} dB without unit mismatch, {spread:.2f} dB with 1 % sigma")
+        losses.append(clean - spread)
+    print(f"sndr_loss_db = {np.mean(losses):.2f}")
+
+    # the transistor sine bench's record, for comparison
+    print(f"sndr_short_db = {short_sndr(compiled, 'short_m6', dbfs(-6)):.2f}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="run the modulator model from the block benches")
+    parser.add_argument("mode", choices=["model"])
+    parser.parse_args()
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        sys.exit("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    model_figures(folder, header, netlist)
+
+
+if __name__ == "__main__":
+    main()
