@@ -9,7 +9,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magic
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
-.PHONY: all cells logic layout plots test sine ramp switches step crossings clean
+.PHONY: all cells logic layout plots test sine sweep ramp switches step crossings clean
 
 all: cells logic layout
 
@@ -73,8 +73,21 @@ endef
 # Run the sine bench at one corner, outside CI (about 80 CPU minutes)
 CORNER ?= tt
 sine: all
-	$(call long_config,build/long/dsm_sine.toml,dsm_sine,dsm_post.py sine,120)
-	signoff sim build/long/dsm_sine.toml dsm_sine --corner $(CORNER)
+	$(call long_config,build/long/dsm_sine_$(CORNER).toml,dsm_sine,dsm_post.py sine,120)
+	signoff sim build/long/dsm_sine_$(CORNER).toml dsm_sine --corner $(CORNER) --out build/long/sine_$(CORNER)
+
+# Sweep the model's SNDR against input level at every corner, three runs at once, outside CI
+SWEEP_CELLS = ["bias", "ota1", "ota2", "bootstrap", "array1", "array2", "summer", "comparator", "ladder", "clkgen", "dacdrive", "decap"]
+sweep: all
+	@mkdir -p build/long
+	sed -e '/^# Own rows/,$$d' signoff/dsm.toml > build/long/dsm_sweep.toml
+	printf '[[bench]]\nname = "sweep"\ncommand = "python3 scripts/model_bench.py sweep"\ncell = %s\nminutes = 60\n' '$(SWEEP_CELLS)' >> build/long/dsm_sweep.toml
+	for corner in tt ss_cold ff_hot; do \
+	    signoff sim build/long/dsm_sweep.toml sweep --corner $$corner --out build/long/sweep_$$corner \
+	        > build/long/sweep_$$corner.log 2>&1 & \
+	done; \
+	status=0; for job in $$(jobs -p); do wait $$job || status=1; done; \
+	for corner in tt ss_cold ff_hot; do cat build/long/sweep_$$corner.log; done; exit $$status
 
 # Start the modulator from a 100 us supply ramp with PD low, outside CI (about 70 CPU minutes)
 ramp: all

@@ -60,26 +60,55 @@ xwn outn 0 cparasitic c=80f
 
 .control
 set num_threads=1
+
+* Deselect ngspice's transient fallback, so that a failed operating point fails the deck
+* instead of handing on a transient's end point.
+optran 1 1 1 0 10u 0
+
+* operating point
+let current_ua = 1e9
 op
 let current_ua = i(vmeter) * 1e6
 let vocm_mv = ((v(outp) + v(outn)) / 2 - v(vcmi)) * 1000
 let vcmi_v = v(vcmi)
-print current_ua vocm_mv vcmi_v
+if current_ua > 1e8
+  echo "error: no operating point"
+  quit 1
+end
+echo "current_ua = $&current_ua"
+echo "vocm_mv = $&vocm_mv"
+echo "vcmi_v = $&vcmi_v"
 
+* open-loop gain and loop gain
+* Each result starts at a sentinel before its meas, so a failed meas cannot leave a value that
+* passes. Only checked values are printed.
+destroy all
 ac dec 40 1 1g
 let gain = (v(outp) - v(outn)) / (v(inp) - v(inn))
 let gdb = db(gain)
 let loop = -(v(fbp) - v(fbn)) / (v(inp) - v(inn))
 let ldb = db(loop)
 let lph = 180 / pi * cph(loop)
-meas ac gain_db find gdb at=10
-meas ac ugf when ldb=0
-meas ac phase_ugf find lph when ldb=0
-meas ac gbw when gdb=0
-let ugf_mhz = ugf / 1e6
-let gbw_mhz = gbw / 1e6
-let pm_deg = 180 + phase_ugf
-print gain_db ugf_mhz pm_deg gbw_mhz
+let gain_db = -1e9
+let ugf = -1
+let phase_ugf = -1e9
+let gbw = -1
+meas ac gain_db find gdb at=10 > /dev/null
+meas ac ugf when ldb=0 > /dev/null
+meas ac phase_ugf find lph when ldb=0 > /dev/null
+meas ac gbw when gdb=0 > /dev/null
+if gain_db > -1e9 and ugf > 0 and phase_ugf > -1e9 and gbw > 0
+  let ugf_mhz = ugf / 1e6
+  let gbw_mhz = gbw / 1e6
+  let pm_deg = 180 + phase_ugf
+  echo "gain_db = $&gain_db"
+  echo "ugf_mhz = $&ugf_mhz"
+  echo "pm_deg = $&pm_deg"
+  echo "gbw_mhz = $&gbw_mhz"
+else
+  echo "error: open-loop gain, crossover or phase not measured"
+  quit 1
+end
 
 * gain against output offset
 * Every plot is destroyed before an analysis and each result starts at a sentinel, so a failed
@@ -99,13 +128,13 @@ foreach side m p
     let reached = 1e9
     op
     let reached = v(outp) - v(outn)
-    if abs(reached - target) < 0.05 * abs(target)
-      let reached_mv = 1000 * reached
-      echo "out_$side$mv$mv_end = $&reached_mv"
-    else
+    if abs(reached - target) >= 0.05 * abs(target)
       echo "error: output offset $&reached V, target $&target V"
       set failed = 1
+      continue
     end
+    let reached_mv = 1000 * reached
+    echo "out_$side$mv$mv_end = $&reached_mv"
 
     * gain at 10 Hz
     destroy all

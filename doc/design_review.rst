@@ -263,3 +263,59 @@ transient stop followed into ngspice's source. D2 and D3 belong to the corners w
      - Two delay cells in each feedback path of the non-overlap.
      - clk_nonoverlap_12 and clk_nonoverlap_21 at every corner: GSP and GSN below their source
        plus 0.3 V before P2 reaches 10 % of the supply, and GSV and P2D off before P1 does.
+
+Review of the fourth landing
+----------------------------
+
+The landed main was run again at tt and ss_cold on the sine bench, and its measurement code and
+loop benches were read against the plan's ideal loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - E1
+     - The SNDR estimate took a rectangular window. The shaped quantization noise above the band
+       leaked into it through the sidelobes as a flat floor of about -67 dBFS a bin, which moved
+       with the record's start. The plan's ideal loop read 42.6 dB from clock 64 of a 512-clock
+       record.
+     - false SNDR figures, hides the worst corner's margin
+     - A Hann window for the 512-clock records and a Blackman-Harris window for the model's
+       8192-clock records. The window's DC bins and the signal's lobe are left out, and the
+       remaining in-band bins are scaled to the band's bin count. The spectrum plot names its
+       window.
+     - `tests/test_sndr.py` runs the ideal loop: the Blackman-Harris estimate stays within 2 dB
+       at five starts of an 8192-clock record (64.3 to 65.4 dB at -6 dBFS), and the Hann estimate
+       of 512 clocks at six starts averages within 2 dB of it. The tt and ss_cold sine records are
+       windowed again (README, Results).
+   * - E2
+     - Quantizer mismatch was run at tt alone, while ss_cold has the largest nominal threshold
+       error.
+     - may hide a threshold beyond a quarter step
+     - quant_threshold_mismatch runs its two samples at tt and ss_cold. The model's comparator
+       offset sigma comes from 20 samples at ss_cold, run once outside CI.
+     - quant_threshold_mismatch at tt and ss_cold, and 20 samples at ss_cold outside CI (README,
+       Model). Two of the 20 samples put a threshold beyond the quarter step (7.37 and 8.26 % FS),
+       so the quarter step holds for about nine dies in ten at ss_cold. It stays open in
+       `signoff/pending` (quant_offset_yield). The model takes the samples' 2.0 % FS sigma.
+   * - E3
+     - ota1_dc read the gain at the balanced point only, while the second stage nears the edge of
+       saturation at large differential outputs at ss_cold.
+     - the model's finite gain would be too kind
+     - ota1_dc and the new ota2_dc force a differential output of up to +-340 mV through the DC
+       feedback paths and print the gain at ten offsets. The model interpolates its gain against
+       the integrator's output in that table.
+     - ota1_dc and ota2_dc at every corner. The model prints the first integrator's peak, to be
+       read against the table (README, Model).
+   * - E4
+     - integ1_loop stood 35 fF a side in for the seven comparators, and integ2_loop held the
+       quantizer in power-down, where the preamplifier gates carry no channel.
+     - loop figures measured on a lighter load than the real one
+     - Both loop benches load the summer with the powered quantizer, LATCH low and the threshold
+       nodes in their reset phase.
+     - integ1_loop and integ2_loop at every corner, and in signoff/integ1.toml.

@@ -103,6 +103,14 @@ Quantizer
   latch of each comparator held a metastable state in the operating point. Power-down now clears the
   latch.
 
+- In 20 mismatch samples of the quantizer bench at ss_cold (`signoff sim signoff/dsm.toml quant
+  --corner ss_cold --samples 20`, schematic, outside CI), the worst threshold error was 2.46 to
+  8.26 % FS, and two samples (7.37 and 8.26 % FS) passed the quarter step of 7.1 % FS. The
+  thresholds scatter by 2.0 % FS rms about the nominal run, on top of the nominal run's 4.24 % FS.
+  The preamplifiers' input pairs set most of that spread. Larger pairs would cut it by the square
+  root of their area, at the cost of the summer's load and the kickback, and are not tried yet.
+  The model carries the 2.0 % FS sigma, and its SNDR is judged with it.
+
 Logic and clocks
 ----------------
 
@@ -270,8 +278,11 @@ Whole modulator
   neighbouring codes.
 - With the third quantizer (`make sine CORNER=tt`, one run of commit 9a8f29b, ota1 and array1
   extracted) the SNDR rose to 52.4 dB and the in-band floor fell by about 6 dB, to about -68 dBFS a
-  bin, but it is still flat and far above a second-order loop's quantization noise. The rest of
-  its cause is not found. Suspects are the transient's tolerances (relative tolerance 5e-3 on
-  charge held by floating capacitors), charge from the sampling and DAC switches that varies from
-  clock to clock, and the references' settling under the DAC's load. The specification judges
-  SNDR on the model, which is not built yet.
+  bin, but it is still flat and far above a second-order loop's quantization noise.
+- The flat floor was the estimate's, not the circuit's. The SNDR took a rectangular window, and the
+  shaped quantization noise above the band, which is not periodic in the record, leaked into the
+  band through the window's sidelobes. The plan's ideal loop gave 42.6 dB on the same record. The
+  estimate now takes a Hann window on 512-clock records and a Blackman-Harris window on the model's
+  8192-clock records, leaves the window's DC bins and the signal's lobe out of the noise, and scales
+  the remaining in-band bins to the band (`tests/test_sndr.py`). The figures of the sine records
+  with this window are in the README (Results).

@@ -22,6 +22,7 @@ module dsm_model;
     real integ1_bw_mhz, integ2_bw_mhz;
     real ota1_slew_vus, ota2_slew_vus;
     real settle_ns;
+    real summer_weight_i1, summer_weight_i2;
     real threshold_v [COMPARATORS];
     real threshold_sigma_v;
     real noise_uv;
@@ -80,6 +81,10 @@ module dsm_model;
     endfunction
 
     // Output after a phase of slewing and linear settling towards a target
+    // The closed-loop pole is the integrator's measured bandwidth in the integrating phase, as
+    // the single-pole integrator of Kim and Yoo, "Design of a 67-dB DR, 1.2-V, 0.18-um Sigma-Delta
+    // Modulator for WCDMA" (translated title), section II.5 and Appendix B, has it, with a slewing
+    // start added for steps larger than slew times tau.
     function automatic real settle(input real start, input real target, input real slew_vus,
                                    input real bw_mhz);
         real step, tau, slew, linear, slewing;
@@ -100,8 +105,8 @@ module dsm_model;
 
     // Finite-gain integrator step
     // V(n) = rho2 / rho1 V(n-1) + rho2 Q, with rho = A f / (1 + A f), f1 = Ci / (Ci + Cp) in the
-    // hold phase and f2 = Ci / (Cs + Ci + Cp) in the integrating phase (Kim and Yoo, section 4 and
-    // Appendix A). Q is the charge moved, over Ci. The bench gives f2, so Cp / Ci = 1 / f2 - 1 - Cs / Ci.
+    // hold phase and f2 = Ci / (Cs + Ci + Cp) in the integrating phase (Kim and Yoo, section II.4
+    // and Appendix A). Q is the charge moved, over Ci. The bench gives f2, so Cp / Ci = 1 / f2 - 1 - Cs / Ci.
     function automatic real leaky(input real previous, input real charge, input real gain,
                                   input real feedback, input real sampling_over_integrating);
         real parasitic, hold_feedback, rho1, rho2;
@@ -128,9 +133,10 @@ module dsm_model;
         integrating1 = sum;
         sampling2 = 2.0 + unit_sigma * $sqrt(2.0) * mismatch_draw();
         integrating2 = 2.0 + unit_sigma * $sqrt(2.0) * mismatch_draw();
+        // the thresholds are measured at X, so the integrators' weights are relative to X's
         weight_x = 1.0 + unit_sigma / $sqrt(2.0) * mismatch_draw();
-        weight_i1 = 1.0 + unit_sigma / $sqrt(2.0) * mismatch_draw();
-        weight_i2 = 1.0 + unit_sigma / $sqrt(2.0) * mismatch_draw();
+        weight_i1 = summer_weight_i1 * (1.0 + unit_sigma / $sqrt(2.0) * mismatch_draw());
+        weight_i2 = summer_weight_i2 * (1.0 + unit_sigma / $sqrt(2.0) * mismatch_draw());
         for (int k = 0; k < COMPARATORS; k++) offset[k] = threshold_sigma_v * mismatch_draw();
     endtask
 

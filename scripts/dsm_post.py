@@ -27,10 +27,11 @@ RAMP_VALID = 32
 RAMP_SETTLED = 100
 
 
-def tran(folder):
+def tran_record(path):
+    """Codes and READY of each clock of a dsm_tran record, with its waves."""
     names = ["code0", "code1", "code2", "ready", "level", "vdd", "i_vdd",
              "refp0", "i_refp0", "refn0", "i_refn0", "cm0", "i_cm0"]
-    time, wave = measure.read_wrdata(folder / "dsm_tran.txt", names)
+    time, wave = measure.read_wrdata(path, names)
     vdd = float(np.median(wave["vdd"]))
     level = float(np.median(wave["level"]))
     print(f"reading {time.size} points, level {level:+.3f} FS, VDD {vdd:.3f} V")
@@ -38,10 +39,14 @@ def tran(folder):
     # sample codes after each rising clock edge
     codes = measure.sample_codes(time, [wave["code0"], wave["code1"], wave["code2"]],
                                  FIRST_EDGE, PERIOD, CLOCKS, vdd)
-    levels = measure.code_level(codes)
     ready = np.interp(FIRST_EDGE + PERIOD * np.arange(CLOCKS) + PERIOD / 2, time, wave["ready"]) > vdd / 2
-    first_ready = int(np.argmax(ready)) + 1 if ready.any() else 0
-    print(f"ready_clock = {first_ready}")
+    return codes, ready, level, time, wave
+
+
+def tran(folder):
+    codes, ready, level, time, wave = tran_record(folder / "dsm_tran.txt")
+    levels = measure.code_level(codes)
+    print(f"ready_clock = {measure.first_high(ready)}")
     print(f"mean_code = {measure.window_mean(codes, measure.SETTLED_START, measure.SETTLED_CLOCKS):.4f}")
     print(f"startup_error_pct = {measure.startup_error_pct(levels):.4f}")
     print(f"mean_error_pct = {measure.mean_error_pct(levels, level):.4f}")

@@ -51,6 +51,19 @@ def window_mean(values, start, count):
     return float(values[start:start + count].mean())
 
 
+def first_high(flags):
+    """Number of the first clock, counted from 1, at which a flag is high; 0 if it never is."""
+    flags = np.asarray(flags, dtype=bool)
+    if flags.ndim != 1 or flags.size == 0:
+        raise ValueError("no flags to read")
+    return int(np.argmax(flags)) + 1 if flags.any() else 0
+
+
+def mean_difference_pct(levels, other, start=SETTLED_START, count=SETTLED_CLOCKS):
+    """Difference of two records' means over the same clocks, in % of full scale."""
+    return abs(window_mean(levels, start, count) - window_mean(other, start, count)) * 100.0
+
+
 def mean_error_pct(levels, ideal, start=SETTLED_START, count=SETTLED_CLOCKS):
     """Mean over count clocks against the ideal level, in % of full scale."""
     return abs(window_mean(levels, start, count) - ideal) * 100.0
@@ -135,6 +148,34 @@ def sndr_db(levels, signal_bin, band_bins, window="hann"):
     if not (signal > 0 and noise > 0):
         raise ValueError("no signal or no noise in band")
     return float(10 * np.log10(signal / noise))
+
+
+def dynamic_range_db(levels_db, sndr_db, below_db=-20.0):
+    """Dynamic range from the slope-one part of an SNDR sweep.
+
+    Below the peak the SNDR follows the input level dB for dB, so each point below below_db
+    gives the level at which the SNDR would reach 0 dB. The range is the mean of those.
+    """
+    levels_db = np.asarray(levels_db, dtype=float)
+    sndr_db = np.asarray(sndr_db, dtype=float)
+    if levels_db.shape != sndr_db.shape or levels_db.ndim != 1:
+        raise ValueError("levels and SNDR figures differ in number")
+    if not (np.all(np.isfinite(levels_db)) and np.all(np.isfinite(sndr_db))):
+        raise ValueError("a level or SNDR figure is not finite")
+    low = levels_db <= below_db
+    if np.count_nonzero(low) < 3:
+        raise ValueError(f"fewer than three levels at or below {below_db} dBFS")
+    return float(np.mean(sndr_db[low] - levels_db[low]))
+
+
+def peak_sndr(levels_db, sndr_db):
+    """Highest SNDR of a sweep and the input level that gave it."""
+    levels_db = np.asarray(levels_db, dtype=float)
+    sndr_db = np.asarray(sndr_db, dtype=float)
+    if levels_db.shape != sndr_db.shape or levels_db.size == 0:
+        raise ValueError("levels and SNDR figures differ in number")
+    best = int(np.argmax(sndr_db))
+    return float(sndr_db[best]), float(levels_db[best])
 
 
 def crossings(time, wave, level, rising):

@@ -12,7 +12,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from scripts import measure, quant_post  # noqa: E402
+from scripts import dsm_post, measure, quant_post  # noqa: E402
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MODEL_SOURCES = [ROOT / "rtl" / "dsm_ctrl.sv", ROOT / "model" / "dsm_model.sv"]
@@ -38,9 +38,10 @@ SHORT_BIN = 3
 SHORT_SINE_START = 48
 SHORT_RECORD_START = 64
 
-# Comparator offset sigma, from the spread of 20 mismatch samples of the quantizer bench at
-# ss_cold (README, Model), applied with the model's own fixed seed.
-THRESHOLD_SIGMA_PCT = 1.0
+# Comparator offset sigma, the RMS of 20 mismatch samples of the quantizer bench at ss_cold
+# against its nominal run (scripts/threshold_sigma.py; README, Model), applied with the model's
+# own fixed seed.
+THRESHOLD_SIGMA_PCT = 2.0
 
 LOSS_SIGMA = 0.01
 LOSS_SEEDS = [1, 2, 3, 4, 5]
@@ -86,7 +87,7 @@ def deck_text(deck, header, netlist, params):
 
 def spiceinit():
     osdi = KIT / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
     lines += [f"osdi '{osdi / name}'" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
     return "\n".join(lines) + "\n"
 
@@ -98,21 +99,32 @@ def start_deck(name, deck, folder, header, netlist, params=None):
     (work / ".spiceinit").write_text(spiceinit())
     (work / "run.sp").write_text(deck_text(deck, header, netlist, params or {}))
     print(f"running {name} ({Path(deck).name})", flush=True)
+    # Keep ngspice's notes on stderr apart, because they can land inside a printed figure.
     log = open(work / "run.log", "w")
-    return work, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT)
+    notes = open(work / "run.err", "w")
+    return work, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=work, stdout=log, stderr=notes)
 
 
 def finish_deck(work, process):
     """Wait for a run; a failed simulation or operating point is an error."""
     code = process.wait()
     text = (work / "run.log").read_text(errors="replace")
+    notes = (work / "run.err").read_text(errors="replace")
     if code != 0:
         raise RuntimeError(f"{work.name}: ngspice exited with {code}")
     for pattern in (r"(?m)^Error\b.*", r"(?m)^.*[Tt]imestep too small.*", r"Transient op finished"):
-        found = re.search(pattern, text)
+        found = re.search(pattern, text + "\n" + notes)
         if found:
             raise RuntimeError(f"{work.name}: {found.group(0).strip()} (operating point or run failed)")
     return parse_figures(text)
+
+
+def stop(run):
+    """End a run that this script started, when another part of the bench has failed."""
+    _, process = run
+    if process.poll() is None:
+        process.terminate()
+        process.wait()
 
 
 def run_deck(name, deck, folder, header, netlist, params=None):
@@ -162,8 +174,13 @@ def block_parameters(folder, header, netlist, quiet=False):
 
     # start the long quantizer search, then run the short benches beside it
     quant_run = start_deck("quant", benches / "quant.sp", folder, header, netlist)
-    figures = {name: run_deck(name, benches / f"{name}.sp", folder, header, netlist)
-               for name in ("ota1_dc", "ota2_dc", "ota1_slew", "integ1_loop", "integ2_loop", "noise")}
+    try:
+        figures = {name: run_deck(name, benches / f"{name}.sp", folder, header, netlist)
+                   for name in ("ota1_dc", "ota2_dc", "ota_slew", "integ1_loop", "integ2_loop", "noise",
+                                "summer_gain")}
+    except BaseException:
+        stop(quant_run)
+        raise
     finish_deck(*quant_run)
     found, _ = quant_post.thresholds(quant_post.read_tests(folder / "quant" / "quant_tests.txt"))
 
@@ -178,10 +195,12 @@ def block_parameters(folder, header, netlist, quiet=False):
                             "integ2_loop and ota2_dc"),
         "integ1_bw_mhz": (figures["integ1_loop"]["bw_mhz"], "integ1_loop"),
         "integ2_bw_mhz": (figures["integ2_loop"]["bw_mhz"], "integ2_loop"),
-        "ota1_slew_vus": (min(abs(figures["ota1_slew"]["slew_vus"]), abs(figures["ota1_slew"]["slew_neg_vus"])),
-                          "ota1_slew"),
-        "ota2_slew_vus": (min(abs(figures["ota1_slew"]["slew2_vus"]), abs(figures["ota1_slew"]["slew2_neg_vus"])),
-                          "ota1_slew"),
+        "ota1_slew_vus": (min(abs(figures["ota_slew"]["slew_vus"]), abs(figures["ota_slew"]["slew_neg_vus"])),
+                          "ota_slew"),
+        "ota2_slew_vus": (min(abs(figures["ota_slew"]["slew2_vus"]), abs(figures["ota_slew"]["slew2_neg_vus"])),
+                          "ota_slew"),
+        "summer_weight_i1": (figures["summer_gain"]["weight_i1"], "summer_gain"),
+        "summer_weight_i2": (figures["summer_gain"]["weight_i2"], "summer_gain"),
         "threshold_v": (list(found), "quant"),
         "noise_uv": (figures["noise"]["inband_uv"], "noise"),
         "unit_sigma": (area_sigma / np.sqrt(width * length), "kit mismatch and array1's unit"),
@@ -206,7 +225,8 @@ def write_parameters(path, params):
         lines.append(f"    ota1_swing_v[{k}] = {mv / 1000:.3f}; ota1_gain_db[{k}] = {params['ota1_gain_db'][k]:.6g};")
         lines.append(f"    ota2_swing_v[{k}] = {mv / 1000:.3f}; ota2_gain_db[{k}] = {params['ota2_gain_db'][k]:.6g};")
     for name in ("integ1_feedback", "integ2_feedback", "integ1_bw_mhz", "integ2_bw_mhz", "ota1_slew_vus",
-                 "ota2_slew_vus", "noise_uv", "unit_sigma", "threshold_sigma_v"):
+                 "ota2_slew_vus", "summer_weight_i1", "summer_weight_i2", "noise_uv", "unit_sigma",
+                 "threshold_sigma_v"):
         lines.append(f"    {name} = {params[name]:.8g};")
     lines.append(f"    settle_ns = {SETTLE_NS};")
     for k, value in enumerate(params["threshold_v"]):
@@ -285,19 +305,100 @@ def model_figures(folder, header, netlist):
         losses.append(clean - spread)
     print(f"sndr_loss_db = {np.mean(losses):.2f}")
 
-    # the transistor sine bench's record, for comparison
+    # the transistor sine bench's record, for comparison, with and without thermal noise
     print(f"sndr_short_db = {short_sndr(compiled, 'short_m6', dbfs(-6)):.2f}")
+    print(f"sndr_short_noiseless_db = {short_sndr(compiled, 'short_m6_noiseless', dbfs(-6), noiseless=True):.2f}")
+
+
+SWEEP_DBFS = [-60, -50, -40, -30, -20, -12, -9, -6, -4, -3, -2, -1, 0]
+
+# An input counts as stable while the SNDR stays within 10 dB of the peak and the first
+# integrator stays inside the swing over which the OTA gain was measured.
+STABLE_DROP_DB = 10.0
+
+
+def sweep_figures(folder, header, netlist):
+    """SNDR against input level, the peak, the dynamic range and the largest stable input."""
+    params = block_parameters(folder, header, netlist)
+    compiled = compile_model(Path(folder) / "model", params)
+    table_mv = max(abs(mv) for mv in SWINGS_MV)
+    figures, peaks = [], []
+    for level in SWEEP_DBFS:
+        sndr, peak = sine_sndr(compiled, f"sweep_{abs(level)}", dbfs(level))
+        figures.append(sndr)
+        peaks.append(peak["i1_peak_mv"])
+        print(f"sndr_{'m' if level < 0 else ''}{abs(level)}_db = {sndr:.2f}")
+        print(f"i1_peak_{'m' if level < 0 else ''}{abs(level)}_mv = {peak['i1_peak_mv']:.1f}")
+    best, at = measure.peak_sndr(SWEEP_DBFS, figures)
+    # walk up from the peak to the first level that fails
+    stable = at
+    for level, sndr, peak in zip(SWEEP_DBFS, figures, peaks):
+        if level <= at:
+            continue
+        if sndr < best - STABLE_DROP_DB or peak > table_mv:
+            break
+        stable = level
+    print(f"peak_sndr_db = {best:.2f}")
+    print(f"peak_level_dbfs = {at:.1f}")
+    print(f"dynamic_range_db = {measure.dynamic_range_db(SWEEP_DBFS, figures):.2f}")
+    print(f"stable_dbfs = {stable:.1f}")
+
+
+def agree_figures(folder, header, netlist, level):
+    """Mean code of the transistor modulator and of the model at one DC level."""
+    folder = Path(folder)
+
+    # the whole modulator on transistors beside the block benches
+    tran_run = start_deck("agree_tran", ROOT / "benches" / "dsm_tran.sp", folder, header, netlist,
+                          {"level": level})
+    try:
+        params = block_parameters(folder, header, netlist)
+    except BaseException:
+        stop(tran_run)
+        raise
+    work, _ = tran_run
+    finish_deck(*tran_run)
+    codes, ready, _, _, _ = dsm_post.tran_record(work / "dsm_tran.txt")
+    tran_ready = measure.first_high(ready)
+    if tran_ready == 0:
+        raise RuntimeError("agree_tran: READY never rose")
+
+    # the model with READY on the same clock
+    compiled = compile_model(folder / "model", params)
+    clocks = codes.size
+    _, _ = run_model(compiled, "agree_probe", clocks, level=level, bias_clock=0)
+    probe = np.loadtxt(compiled.parent / "agree_probe.txt", ndmin=2)
+    bias_clock = tran_ready - measure.first_high(probe[:, 1] > 0.5)
+    if bias_clock < 0:
+        raise RuntimeError(f"READY on clock {tran_ready} comes before the model can raise it")
+    model_codes, _ = run_model(compiled, "agree_model", clocks, level=level, bias_clock=bias_clock)
+
+    tran_levels = measure.code_level(codes)
+    model_levels = measure.code_level(model_codes)
+    print(f"ready_clock = {tran_ready}")
+    print(f"model_bias_clock = {bias_clock}")
+    print(f"tran_mean = {measure.window_mean(tran_levels, measure.SETTLED_START, measure.SETTLED_CLOCKS):.5f}")
+    print(f"model_mean = {measure.window_mean(model_levels, measure.SETTLED_START, measure.SETTLED_CLOCKS):.5f}")
+    print(f"mean_diff_pct = {measure.mean_difference_pct(model_levels, tran_levels):.4f}")
 
 
 def main():
     parser = argparse.ArgumentParser(description="run the modulator model from the block benches")
-    parser.add_argument("mode", choices=["model"])
-    parser.parse_args()
+    parser.add_argument("mode", choices=["model", "agree", "sweep"])
+    args = parser.parse_args()
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         sys.exit("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    model_figures(folder, header, netlist)
+    if args.mode == "model":
+        model_figures(folder, header, netlist)
+    elif args.mode == "sweep":
+        sweep_figures(folder, header, netlist)
+    else:
+        level = os.environ.get("SIGNOFF_LEVEL")
+        if level is None:
+            sys.exit("SIGNOFF_LEVEL must be set for the agreement run")
+        agree_figures(folder, header, netlist, float(level))
 
 
 if __name__ == "__main__":

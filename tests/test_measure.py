@@ -182,3 +182,54 @@ def test_ramp_without_ready_fails(tmp_path):
     ramp_record(tmp_path / "dsm_ramp.txt", 10_000, [])
     with pytest.raises(ValueError):
         dsm_post.ramp(tmp_path)
+
+
+def test_first_high_counts_from_one():
+    assert measure.first_high([0, 0, 1, 1]) == 3
+    assert measure.first_high([1, 0]) == 1
+    assert measure.first_high([0, 0, 0]) == 0
+
+
+def test_first_high_without_flags_fails():
+    with pytest.raises(ValueError):
+        measure.first_high([])
+
+
+def test_mean_difference_known_answer_both_orders():
+    high = np.full(300, 0.5)
+    low = np.full(300, 0.5)
+    low[96:296:2] = 0.5 - 2 / 7
+    assert measure.mean_difference_pct(high, low) == pytest.approx(100 / 7)
+    assert measure.mean_difference_pct(low, high) == pytest.approx(100 / 7)
+
+
+def test_mean_difference_reads_only_its_window():
+    first = np.zeros(296)
+    second = np.zeros(296)
+    second[:96] = 1.0
+    assert measure.mean_difference_pct(first, second) == 0
+
+
+def test_mean_difference_of_short_record_fails():
+    with pytest.raises(ValueError):
+        measure.mean_difference_pct(np.zeros(296), np.zeros(200))
+
+
+def test_dynamic_range_of_a_slope_one_sweep():
+    levels = np.arange(-60, 1, 6.0)
+    sndr = np.where(levels <= -12, levels + 66, 58.0)
+    assert measure.dynamic_range_db(levels, sndr) == pytest.approx(66)
+
+
+def test_dynamic_range_needs_low_levels():
+    with pytest.raises(ValueError):
+        measure.dynamic_range_db([-12, -6, 0], [54, 60, 58])
+    with pytest.raises(ValueError):
+        measure.dynamic_range_db([-60, -50, -40], [6, 16])
+
+
+def test_peak_sndr_either_order():
+    assert measure.peak_sndr([-6, -2, 0], [60, 66, 50]) == (66, -2)
+    assert measure.peak_sndr([0, -2, -6], [50, 66, 60]) == (66, -2)
+    with pytest.raises(ValueError):
+        measure.peak_sndr([], [])
