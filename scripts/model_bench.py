@@ -65,9 +65,22 @@ def parse_figures(text):
     return figures
 
 
+INCLUDE = re.compile(r"(?im)^\.include\s+\$ROOT/(\S+)\s*$")
+
+
+def project_text(path):
+    """A project file with its own includes inlined and $ROOT set, as signoff gives its decks.
+
+    ngspice lowercases an included file's lines, so $ROOT must be set before it reads them.
+    """
+    text = Path(path).read_text()
+    text = INCLUDE.sub(lambda match: project_text(ROOT / match.group(1)), text)
+    return text.replace("$ROOT", str(ROOT))
+
+
 def deck_text(deck, header, netlist, params):
     """A bench deck behind the corner's header and netlist, with the kit cells that it needs."""
-    lines = Path(deck).read_text().replace("$ROOT", str(ROOT)).splitlines()
+    lines = project_text(deck).splitlines()
     body = "\n".join(lines[1:])
     netlist_text = Path(netlist).read_text()
     defined = set(re.findall(r"(?im)^\.subckt\s+(\S+)", netlist_text))
@@ -366,10 +379,12 @@ def agree_figures(folder, header, netlist, level):
     # the model with READY on the same clock
     compiled = compile_model(folder / "model", params)
     clocks = codes.size
-    _, _ = run_model(compiled, "agree_probe", clocks, level=level, bias_clock=0)
+    # BIAS_OK rises after PD has fallen, as on the chip, so the probe starts it on clock 1
+    probe_clock = 1
+    run_model(compiled, "agree_probe", clocks, level=level, bias_clock=probe_clock)
     probe = np.loadtxt(compiled.parent / "agree_probe.txt", ndmin=2)
-    bias_clock = tran_ready - measure.first_high(probe[:, 1] > 0.5)
-    if bias_clock < 0:
+    bias_clock = tran_ready - (measure.first_high(probe[:, 1] > 0.5) - probe_clock)
+    if bias_clock < probe_clock:
         raise RuntimeError(f"READY on clock {tran_ready} comes before the model can raise it")
     model_codes, _ = run_model(compiled, "agree_model", clocks, level=level, bias_clock=bias_clock)
 

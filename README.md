@@ -107,18 +107,76 @@ earlier quantizer, one run recorded in commit 9420fd6, not run again on this des
 modulator raised READY 2.6 us before VDD reached 90 % of its final value, and the mean of the 32
 clocks from READY lay within 0.29 % FS of the mean of the next 100 clocks.
 
-A -6 dBFS sine of 23.4 kHz (bin 3 of 512 clocks) at tt gave an SNDR of 52.4 dB in 100 kHz
-(`make sine CORNER=tt`, one run of commit 9a8f29b: ota1 and array1 extracted, the other blocks as
-schematics, logic through d_cosim, about 80 CPU minutes). The spectrum below is drawn by
+A -6 dBFS sine of 23.4 kHz (bin 3 of 512 clocks, from clock 48, recorded from clock 64) gave an
+SNDR of 63.94 dB in 100 kHz at tt, Hann-windowed (`make sine CORNER=tt`, one run on the cells and sine deck of commit c01068c, which the model work leaves unchanged:
+ota1 and array1 extracted, the other blocks as schematics, logic through d_cosim, no thermal
+noise). The estimate leaves the window's DC bins 0 and 1 and the signal's bins 2 to 4 out and scales
+the noise of bins 5 to 12 to the band's 12 bins. On 512 clocks the estimate itself spreads by a few
+dB as the record's start moves, so it cannot tell a small change of the loop from its own spread:
+the model's long records judge the SNDR (Model). The spectrum below is drawn by
 `scripts/plot_spectrum.py` from the codes that run saved.
 
-![Output spectrum at tt, -6 dBFS](doc/sine_spectrum.png)
+![Output spectrum at tt, -6 dBFS, Hann window](doc/sine_spectrum.png)
 
-The quantization noise rises by about 40 dB a decade above 200 kHz, as a second-order loop's
-should, but below 100 kHz the floor is flat at about -68 dBFS a bin and holds no harmonic, far
-above a second-order loop's quantization noise. With the earlier quantizer, whose thresholds were
-about 1.5 times too wide, the same record gave 45.7 dB and a floor near -62 dBFS (commit 7711472).
-The rest of the floor's cause is not found (design failures, Whole modulator).
+The quantization noise rises by about 40 dB a decade above 100 kHz, as a second-order loop's
+should, down to about -85 dBFS a bin in the band. The flat in-band floor of about -68 dBFS a bin
+that earlier records showed came from the rectangular window then used, whose sidelobes carried the
+shaped noise above the band into it (design failures, Whole modulator).
+
+## Model
+
+`model/dsm_model.sv` is a real-number model of the modulator in SystemVerilog, run in Icarus
+Verilog one clock a step. It contains the control logic itself (`rtl/dsm_ctrl.sv`), so the DWA
+pointer, the integrator reset and READY are the chip's. In phase 1 the second integrator takes I1,
+and the summer adds X, I1 and I2 for the seven comparators, each at its measured threshold plus an
+offset drawn from a fixed seed. In phase 2 the first integrator takes X less the eight DAC units
+that DWA selects, each unit with its own mismatch. Each integrator step has the finite gain of an
+SC integrator (Kim and Yoo, "Design of a 67-dB DR, 1.2-V, 0.18-um Sigma-Delta Modulator for
+WCDMA", translated title, section II.4 and Appendix A) with the OTA's gain read at the integrator's
+output swing, then slewing and single-pole settling over the 122 ns of the half phase (section II.5
+and Appendix B). Thermal noise is a seeded Gaussian at the input with the in-band rms of the noise
+bench.
+
+The command bench `model` simulates the blocks at the corner and takes every parameter from them:
+
+| Parameter | Bench | What is read |
+|---|---|---|
+| OTA gain against output swing | ota1_dc, ota2_dc | DC gain at 0 and at +-100 to +-340 mV differential output, forced through the DC feedback paths |
+| Feedback factor in the integrating phase | integ1_loop and ota1_dc, integ2_loop and ota2_dc | loop crossover over the OTA's unity-gain frequency |
+| Closed-loop bandwidth | integ1_loop, integ2_loop | -3 dB bandwidth in the integrating phase |
+| Slew rate | ota_slew | 20 to 80 % of a 0.5 V differential step, the slower direction |
+| Summer weights of I1 and I2 | summer_gain | gain to the sum at the comparators' decision, against the gain from X |
+| Thresholds | quant | each comparator's threshold at the summer's X input |
+| Comparator offset sigma | quant, 20 samples at ss_cold, outside CI | 2.0 % FS rms about the nominal run |
+| Input noise | noise | in-band input-referred noise from .noise at the corner's temperature |
+| Unit capacitor sigma | the kit's MIM mismatch and array1's unit | 1 % um / sqrt(area), 0.13 % |
+
+It prints each parameter with its bench, then the SNDR at -6 and -2 dBFS (8192 clocks, sine on bin
+47 at 22.9 kHz, Blackman-Harris window), the SNDR loss with a 1 % unit sigma against none (mean of
+five fixed seeds), and the first integrator's peak output, which the gain table covers. The bench
+`agree` runs the transistor modulator (the dsm_tran deck, its own run) beside the block benches at
+level 0.5, runs the model with READY on the same clock, and prints the difference of the mean codes
+over clocks 96 to 295.
+
+`make sweep` runs the model against input level at every corner (one run of each, outside CI,
+ota1 and array1 extracted, the model's parameters from the blocks at that corner):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| SNDR at -6 dBFS (dB) | 63.50 | 64.96 | 63.16 |
+| SNDR at -2 dBFS (dB) | 67.02 | 68.43 | 69.33 |
+| Peak SNDR (dB, at dBFS) | 67.02 at -2 | 68.43 at -2 | 69.33 at -2 |
+| Dynamic range (dB) | 69.77 | 71.09 | 69.58 |
+| Largest stable input (dBFS) | -1 | -1 | -1 |
+| First integrator peak at -6 dBFS (mV differential) | 192.2 | 203.4 | 191.9 |
+
+At 0 dBFS the SNDR falls to 49.2, 49.4 and 47.8 dB at tt, ss_cold and ff_hot, and the first
+integrator swings to 277, 226 and 388 mV, where the OTA's gain falls off. The dynamic range is the mean of SNDR
+less input level over the points from -60 to -20 dBFS. ff_hot has the lowest SNDR at -6 dBFS
+because its input noise is the largest (47.8 uV, against 41.7 uV at tt and 36.8 uV at ss_cold). The planted fault of
+`signoff/dsm.toml`, the second unit of I2's summer input tied to VCMI, halves the I2 weight
+(summer_gain reads 0.500) and takes the model to 58.47 dB at ss_cold (one `signoff sim` run of the
+model on a patched copy, with the offset sigma of an earlier setting, 1.0 % FS).
 
 ## Layout
 
@@ -200,6 +258,7 @@ These targets run longer records outside CI, at one corner each:
 | Target | Bench | What it shows |
 |---|---|---|
 | `make sine CORNER=tt` | dsm_sine | the output spectrum of a 576-clock sine |
+| `make sweep` | the model | the model's SNDR against input level at every corner: peak SNDR, dynamic range and the largest stable input |
 | `make ramp CORNER=tt` | dsm_ramp | start-up from a 100 us supply ramp with PD low |
 | `make step` | integ1_step | the first integrator's 2 LSB step at ss_cold, codes 0 and 7 |
 | `make switches` | switch_ron | the on-resistance of every switch type at ss_cold |
