@@ -9,7 +9,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magic
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
-.PHONY: all cells logic layout plots test sine sweep ramp switches step crossings clean
+.PHONY: all cells logic layout plots test sine sweep agree ramp switches step crossings clean
 
 all: cells logic layout
 
@@ -88,6 +88,19 @@ sweep: all
 	done; \
 	status=0; for job in $$(jobs -p); do wait $$job || status=1; done; \
 	for corner in tt ss_cold ff_hot; do cat build/long/sweep_$$corner.log; done; exit $$status
+
+# Compare the model with the transistors at level 0.5 at every corner, three runs at once,
+# outside CI (about 60 CPU minutes a corner)
+agree: all
+	@mkdir -p build/long
+	sed -e '/^# Own rows/,$$d' signoff/dsm.toml > build/long/dsm_agree.toml
+	printf '[[bench]]\nname = "agree"\ncommand = "python3 scripts/model_bench.py agree"\ncell = %s\nminutes = 150\n' '$(SWEEP_CELLS)' >> build/long/dsm_agree.toml
+	for corner in tt ss_cold ff_hot; do \
+	    signoff sim build/long/dsm_agree.toml agree --corner $$corner --at level=0.5 --out build/long/agree_$$corner \
+	        > build/long/agree_$$corner.log 2>&1 & \
+	done; \
+	status=0; for job in $$(jobs -p); do wait $$job || status=1; done; \
+	for corner in tt ss_cold ff_hot; do cat build/long/agree_$$corner.log; done; exit $$status
 
 # Start the modulator from a 100 us supply ramp with PD low, outside CI (about 70 CPU minutes)
 ramp: all

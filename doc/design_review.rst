@@ -291,8 +291,9 @@ loop benches were read against the plan's ideal loop.
        window.
      - `tests/test_sndr.py` runs the ideal loop: the Blackman-Harris estimate stays within 2 dB
        at five starts of an 8192-clock record (64.3 to 65.4 dB at -6 dBFS), and the Hann estimate
-       of 512 clocks at six starts averages within 2 dB of it. The tt and ss_cold sine records are
-       windowed again (README, Results).
+       of 512 clocks at six starts averages within 2 dB of it. `make sine` at tt and ss_cold, windowed
+       alike: 63.94 and 58.05 dB on transistors. The model keeps ss_cold at 64.96 dB on 8192
+       clocks (README, Model).
    * - E2
      - Quantizer mismatch was run at tt alone, while ss_cold has the largest nominal threshold
        error.

@@ -132,14 +132,6 @@ def finish_deck(work, process):
     return parse_figures(text)
 
 
-def stop(run):
-    """End a run that this script started, when another part of the bench has failed."""
-    _, process = run
-    if process.poll() is None:
-        process.terminate()
-        process.wait()
-
-
 def run_deck(name, deck, folder, header, netlist, params=None):
     return finish_deck(*start_deck(name, deck, folder, header, netlist, params))
 
@@ -185,16 +177,12 @@ def block_parameters(folder, header, netlist, quiet=False):
     folder = Path(folder)
     benches = ROOT / "benches"
 
-    # start the long quantizer search, then run the short benches beside it
-    quant_run = start_deck("quant", benches / "quant.sp", folder, header, netlist)
-    try:
-        figures = {name: run_deck(name, benches / f"{name}.sp", folder, header, netlist)
-                   for name in ("ota1_dc", "ota2_dc", "ota_slew", "integ1_loop", "integ2_loop", "noise",
-                                "summer_gain")}
-    except BaseException:
-        stop(quant_run)
-        raise
-    finish_deck(*quant_run)
+    # Run one deck at a time: signoff gives each bench one core, and a second simulation beside
+    # it slows every run on the machine.
+    finish_deck(*start_deck("quant", benches / "quant.sp", folder, header, netlist))
+    figures = {name: run_deck(name, benches / f"{name}.sp", folder, header, netlist)
+               for name in ("ota1_dc", "ota2_dc", "ota_slew", "integ1_loop", "integ2_loop", "noise",
+                            "summer_gain")}
     found, _ = quant_post.thresholds(quant_post.read_tests(folder / "quant" / "quant_tests.txt"))
 
     width, length = unit_capacitor(netlist)
@@ -361,16 +349,12 @@ def agree_figures(folder, header, netlist, level):
     """Mean code of the transistor modulator and of the model at one DC level."""
     folder = Path(folder)
 
-    # the whole modulator on transistors beside the block benches
+    # the whole modulator on transistors, then the block benches
     tran_run = start_deck("agree_tran", ROOT / "benches" / "dsm_tran.sp", folder, header, netlist,
                           {"level": level})
-    try:
-        params = block_parameters(folder, header, netlist)
-    except BaseException:
-        stop(tran_run)
-        raise
     work, _ = tran_run
     finish_deck(*tran_run)
+    params = block_parameters(folder, header, netlist)
     codes, ready, _, _, _ = dsm_post.tran_record(work / "dsm_tran.txt")
     tran_ready = measure.first_high(ready)
     if tran_ready == 0:

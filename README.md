@@ -158,6 +158,28 @@ five fixed seeds), and the first integrator's peak output, which the gain table 
 level 0.5, runs the model with READY on the same clock, and prints the difference of the mean codes
 over clocks 96 to 295.
 
+The model's rows, from the clean-clone `.ci/run` of commit 307eddb (ota1 and array1 extracted, the
+other blocks as schematics), with the transistor sine records for comparison:
+
+| Figure | tt | ss_cold | ff_hot | Row |
+|---|---|---|---|---|
+| SNDR at -6 dBFS, 8192 clocks (dB) | 63.50 | 64.96 | 63.16 | model_sndr, at least 60 |
+| SNDR at -2 dBFS, 8192 clocks (dB) | 67.02 | 68.43 | 69.33 | model_sndr_m2, at least 66 (stretch) |
+| SNDR loss with 1 % unit sigma (dB) | 0.46 | 0.16 | 0.41 | model_mismatch_loss, at most 3 (stretch) |
+| Mean code, model against transistors, level 0.5 (% FS) | 0.29 | 0.29 | 0.29 | model_agree, at most 1 |
+| SNDR of the 512-clock sine record, model with thermal noise (dB) | 63.13 | 59.98 | 62.93 | |
+| The same without thermal noise (dB) | 65.97 | 65.84 | 69.97 | |
+| The same record on transistors, no thermal noise (dB) | 63.94 | 58.05 | - | `make sine` |
+
+Both 512-clock figures take the same input, start and Hann window. At tt the model without
+thermal noise reads 2.0 dB above the transistors. At ss_cold it reads 7.8 dB above them, more than
+the 3 dB that the estimate's own spread explains, and the cause is not found (design failures,
+Whole modulator). On the long records the model keeps ss_cold at 64.96 dB, 5 dB above the row.
+The agreement runs at level 0.5 put the mean of clocks 96 to 295 within one code step over the 200
+clocks (0.29 % FS) of the transistors' at every corner. They take about an hour a corner, so
+`make agree` runs them outside CI, and the row stays open in `signoff/pending` until the
+whole-modulator runs are cheaper (Simulation time).
+
 `make sweep` runs the model against input level at every corner (one run of each, outside CI,
 ota1 and array1 extracted, the model's parameters from the blocks at that corner):
 
@@ -174,7 +196,8 @@ At 0 dBFS the SNDR falls to 49.2, 49.4 and 47.8 dB at tt, ss_cold and ff_hot, an
 integrator swings to 277, 226 and 388 mV, where the OTA's gain falls off. The dynamic range is the mean of SNDR
 less input level over the points from -60 to -20 dBFS. ff_hot has the lowest SNDR at -6 dBFS
 because its input noise is the largest (47.8 uV, against 41.7 uV at tt and 36.8 uV at ss_cold). The planted fault of
-`signoff/dsm.toml`, the second unit of I2's summer input tied to VCMI, halves the I2 weight
+`signoff/dsm.toml` (run with `--release` only, for CI's time), the second unit of I2's summer input
+tied to VCMI, halves the I2 weight
 (summer_gain reads 0.500) and takes the model to 58.47 dB at ss_cold (one `signoff sim` run of the
 model on a patched copy, with the offset sigma of an earlier setting, 1.0 % FS).
 
@@ -258,6 +281,7 @@ These targets run longer records outside CI, at one corner each:
 | Target | Bench | What it shows |
 |---|---|---|
 | `make sine CORNER=tt` | dsm_sine | the output spectrum of a 576-clock sine |
+| `make agree` | the model and dsm_tran | the model's mean code against the transistors' at level 0.5, every corner |
 | `make sweep` | the model | the model's SNDR against input level at every corner: peak SNDR, dynamic range and the largest stable input |
 | `make ramp CORNER=tt` | dsm_ramp | start-up from a 100 us supply ramp with PD low |
 | `make step` | integ1_step | the first integrator's 2 LSB step at ss_cold, codes 0 and 7 |
