@@ -70,6 +70,14 @@ not met, and the reason, are listed in `signoff/pending`.
 | First integrator drift, DAC held at code 0 / 7 (% FS a clock) | -0.147 / -0.219 | -0.124 / -0.205 | -0.174 / -0.237 | -0.062 / -0.124 | dac_drift |
 | Worst quantizer threshold against its ideal (% FS, a quarter step is 7.1) | 1.56 | 4.24 | 0.22 | - | quant |
 
+In the clean-clone run of commit 307eddb the loop benches load the summer with the powered
+quantizer, LATCH low, in place of a fixed stand-in. Their figures moved by 0.2 degrees at most
+(first integrator, tt: 69.9 / 64.0 degrees, ff_hot: 63.4 / 54.7; second integrator, tt: 74.9 / 71.7,
+ff_hot: 70.0 / 64.2). ota1's gain at a differential output of +-250 mV, where the model's first
+integrator peaks at about 200 mV, is 57.4, 57.3 and 57.5 dB at tt, ss_cold and ff_hot (own rows
+ota1_gain_swing_neg and _pos, at least 50 dB). At +-340 mV it falls to 54.3 dB at tt and 47.9 dB at
+ss_cold, where the second stage leaves saturation.
+
 The step row comes from `make step` runs outside CI (the schematic core's at code 7 only, from an
 earlier run). In the clock bench the logic is its kit-cell netlist, so the DWA selection
 arrives with its own delay, and the input steps between -1 and +1 of full scale every clock, so that
@@ -306,3 +314,14 @@ to eight at once, and every one reached its last clock with the figures of the t
 40-clock copy of the tt run, a 4 ns step cap and a relative tolerance of 1e-2 each kept every code
 and cut the CPU time by 17 and 23 %, but neither has yet run the whole set, so the aim stays open
 (`signoff/pending`, ci_time; design failures, Simulation time).
+
+The clean-clone `.ci/run` of commit 307eddb added the model at every corner, the three agreement
+runs and the planted summer fault. It ran the 13 dsm_tran runs and the three agreement runs to
+their last clock, with the figures of the tables above, but it was not run to its end in the
+session that made it: at 88 minutes four of the mismatch runs and the fault were still to come.
+Each dsm_tran run had the same 80,290 time points as before but took about 57 CPU minutes at tt
+and ss_cold, against 32 to 35 in the run of 03fd883. In its first half the model and agreement
+benches started a second and a third simulation beside their own, so 17 simulations shared the 8
+cores, and every run slowed. The model's block decks now run one at a time, the agreement runs are
+`make agree` and the summer fault runs with `--release`, until the whole-modulator runs are cheaper.
+The CI time of this configuration has not been measured yet.
