@@ -234,7 +234,8 @@ Simulation time
 - The clean-clone CI of commit 307eddb, with the model, the three agreement runs and the planted
   summer fault added, ran its dsm_tran runs at about 57 CPU minutes each against 32 to 35 before,
   with the same number of time points. The model and agreement benches ran their block decks and
-  their own transient beside each other, so up to 17 simulations shared 8 cores. The run was still
+  their own transient beside each other, so up to 17 simulations shared 8 cores, and runs started
+  later with eight at once still took more than 44 CPU minutes. The run was still
   going at 88 minutes with four mismatch runs and the fault to come, so it would have passed the
   120-minute limit. The model's decks now run one at a time, and the agreement runs and the fault
   were moved out of the normal run (`make agree`, `--release`), both listed in `signoff/pending`.

@@ -321,7 +321,8 @@ their last clock, with the figures of the tables above, but it was not run to it
 session that made it: at 88 minutes four of the mismatch runs and the fault were still to come.
 Each dsm_tran run had the same 80,290 time points as before but took about 57 CPU minutes at tt
 and ss_cold, against 32 to 35 in the run of 03fd883. In its first half the model and agreement
-benches started a second and a third simulation beside their own, so 17 simulations shared the 8
-cores, and every run slowed. The model's block decks now run one at a time, the agreement runs are
-`make agree` and the summer fault runs with `--release`, until the whole-modulator runs are cheaper.
-The CI time of this configuration has not been measured yet.
+benches started a second and a third simulation beside their own, so up to 17 simulations shared
+the 8 cores. Runs that started later, with eight at once, still took more than 44 CPU minutes, so
+the machine itself was also slower than on the day of 03fd883. The model's block decks now run one
+at a time, the agreement runs are `make agree` and the summer fault runs with `--release`, until
+the whole-modulator runs are cheaper. The CI time of this configuration has not been measured yet.
