@@ -320,3 +320,11 @@ loop benches were read against the plan's ideal loop.
      - Both loop benches load the summer with the powered quantizer, LATCH low and the threshold
        nodes in their reset phase.
      - integ1_loop and integ2_loop at every corner, and in signoff/integ1.toml.
+   * - E5
+     - The README's first command, `signoff sim signoff/dsm.toml dsm_tran --corner tt --at
+       level=0`, starts the nominal run and two mismatch samples, because a sampled row names the
+       bench, while the README promised one run.
+     - minor, a new user's first run costs three times what it says
+     - The command takes `--samples 0`, and the README says why.
+     - The README's command was started as a new user would and its ngspice runs counted: one run
+       (tt, level 0). It was stopped after a minute, not run to its end.

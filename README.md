@@ -272,9 +272,11 @@ Verilog, Yosys and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of `SI
 `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list in
 `signoff/pending`.
 
-Set up a fresh machine and run the whole modulator at the typical corner (about 37 CPU minutes):
+Set up a fresh machine and run the whole modulator at the typical corner. `--samples 0` keeps it
+to the nominal run, because a sampled row names the bench and would add two mismatch runs. The run
+took 32 to 57 CPU minutes in the clean-clone runs named under Simulation time:
 
-    bash .ci/run --setup && signoff sim signoff/dsm.toml dsm_tran --corner tt --at level=0
+    bash .ci/run --setup && signoff sim signoff/dsm.toml dsm_tran --corner tt --at level=0 --samples 0
 
 Run the tests (measurement code and the logic testbench):
 
