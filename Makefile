@@ -76,31 +76,29 @@ sine: all
 	$(call long_config,build/long/dsm_sine_$(CORNER).toml,dsm_sine,dsm_post.py sine,120)
 	signoff sim build/long/dsm_sine_$(CORNER).toml dsm_sine --corner $(CORNER) --out build/long/sine_$(CORNER)
 
-# Sweep the model's SNDR against input level at every corner, three runs at once, outside CI
-SWEEP_CELLS = ["bias", "ota1", "ota2", "bootstrap", "array1", "array2", "summer", "comparator", "ladder", "clkgen", "dacdrive", "decap"]
-sweep: all
+# Run a mode of the model bench at every corner, three runs at once: mode, minutes allowed,
+# conditions for signoff sim
+MODEL_CELLS = ["bias", "ota1", "ota2", "bootstrap", "array1", "array2", "summer", "comparator", "ladder", "clkgen", "dacdrive", "decap"]
+define model_corners
 	@mkdir -p build/long
-	sed -e '/^# Own rows/,$$d' signoff/dsm.toml > build/long/dsm_sweep.toml
-	printf '[[bench]]\nname = "sweep"\ncommand = "python3 scripts/model_bench.py sweep"\ncell = %s\nminutes = 60\n' '$(SWEEP_CELLS)' >> build/long/dsm_sweep.toml
+	sed -e '/^# Own rows/,$$d' signoff/dsm.toml > build/long/dsm_$(1).toml
+	printf '[[bench]]\nname = "$(1)"\ncommand = "python3 scripts/model_bench.py $(1)"\ncell = %s\nminutes = $(2)\n' '$(MODEL_CELLS)' >> build/long/dsm_$(1).toml
 	for corner in tt ss_cold ff_hot; do \
-	    signoff sim build/long/dsm_sweep.toml sweep --corner $$corner --out build/long/sweep_$$corner \
-	        > build/long/sweep_$$corner.log 2>&1 & \
+	    signoff sim build/long/dsm_$(1).toml $(1) --corner $$corner $(3)--out build/long/$(1)_$$corner \
+	        > build/long/$(1)_$$corner.log 2>&1 & \
 	done; \
 	status=0; for job in $$(jobs -p); do wait $$job || status=1; done; \
-	for corner in tt ss_cold ff_hot; do cat build/long/sweep_$$corner.log; done; exit $$status
+	for corner in tt ss_cold ff_hot; do cat build/long/$(1)_$$corner.log; done; exit $$status
+endef
 
-# Compare the model with the transistors at level 0.5 at every corner, three runs at once,
-# outside CI (about 60 CPU minutes a corner)
+# Sweep the model's SNDR against input level at every corner, outside CI
+sweep: all
+	$(call model_corners,sweep,60,)
+
+# Compare the model with the transistors at level 0.5 at every corner, outside CI (about 60 CPU
+# minutes a corner)
 agree: all
-	@mkdir -p build/long
-	sed -e '/^# Own rows/,$$d' signoff/dsm.toml > build/long/dsm_agree.toml
-	printf '[[bench]]\nname = "agree"\ncommand = "python3 scripts/model_bench.py agree"\ncell = %s\nminutes = 150\n' '$(SWEEP_CELLS)' >> build/long/dsm_agree.toml
-	for corner in tt ss_cold ff_hot; do \
-	    signoff sim build/long/dsm_agree.toml agree --corner $$corner --at level=0.5 --out build/long/agree_$$corner \
-	        > build/long/agree_$$corner.log 2>&1 & \
-	done; \
-	status=0; for job in $$(jobs -p); do wait $$job || status=1; done; \
-	for corner in tt ss_cold ff_hot; do cat build/long/agree_$$corner.log; done; exit $$status
+	$(call model_corners,agree,150,--at level=0.5 )
 
 # Start the modulator from a 100 us supply ramp with PD low, outside CI (about 70 CPU minutes)
 ramp: all

@@ -179,7 +179,7 @@ def block_parameters(folder, header, netlist, quiet=False):
 
     # Run one deck at a time: signoff gives each bench one core, and a second simulation beside
     # it slows every run on the machine.
-    finish_deck(*start_deck("quant", benches / "quant.sp", folder, header, netlist))
+    run_deck("quant", benches / "quant.sp", folder, header, netlist)
     figures = {name: run_deck(name, benches / f"{name}.sp", folder, header, netlist)
                for name in ("ota1_dc", "ota2_dc", "ota_slew", "integ1_loop", "integ2_loop", "noise",
                             "summer_gain")}
@@ -350,12 +350,9 @@ def agree_figures(folder, header, netlist, level):
     folder = Path(folder)
 
     # the whole modulator on transistors, then the block benches
-    tran_run = start_deck("agree_tran", ROOT / "benches" / "dsm_tran.sp", folder, header, netlist,
-                          {"level": level})
-    work, _ = tran_run
-    finish_deck(*tran_run)
+    run_deck("agree_tran", ROOT / "benches" / "dsm_tran.sp", folder, header, netlist, {"level": level})
     params = block_parameters(folder, header, netlist)
-    codes, ready, _, _, _ = dsm_post.tran_record(work / "dsm_tran.txt")
+    codes, ready, _, _, _ = dsm_post.tran_record(folder / "agree_tran" / "dsm_tran.txt")
     tran_ready = measure.first_high(ready)
     if tran_ready == 0:
         raise RuntimeError("agree_tran: READY never rose")
