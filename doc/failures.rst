@@ -295,10 +295,11 @@ Whole modulator
   the remaining in-band bins to the band (`tests/test_sndr.py`). The figures of the sine records
   with this window are in the README (Results).
 - Windowed alike, the 512-clock sine record on transistors gives 63.94 dB at tt and 58.05 dB at
-  ss_cold (`make sine`, one run at each corner). At ss_cold the bins from 86 to 117 kHz (11 to 15)
+  ss_cold (`make sine`, one run at each corner on the cells of commit c01068c, ota1 and array1
+  extracted, the other blocks as schematics). At ss_cold the bins from 86 to 117 kHz (11 to 15)
   stand 5 to 12 dB above tt's, while the bins below 70 kHz agree within 5 dB, so the shaped noise
   near the band's edge rises earlier than the loop's. The model, with every block figure of
-  ss_cold, keeps 64.96 dB on its 8192-clock record, and its figure on the same 512-clock record is
+  ss_cold, keeps 64.96 dB on its 8192-clock record (clean-clone CI of commit 307eddb), and its figure on the same 512-clock record is
   in the README (Model). The cause of the difference is not found. Effects that the model leaves
   out are the suspects: the sampling switches' nonlinearity at 1.08 V, the DAC reference's
   settling under its load, and a late DAC drive at ss_cold, which would act as extra loop delay.

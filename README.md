@@ -70,7 +70,8 @@ not met, and the reason, are listed in `signoff/pending`.
 | First integrator drift, DAC held at code 0 / 7 (% FS a clock) | -0.147 / -0.219 | -0.124 / -0.205 | -0.174 / -0.237 | -0.062 / -0.124 | dac_drift |
 | Worst quantizer threshold against its ideal (% FS, a quarter step is 7.1) | 1.56 | 4.24 | 0.22 | - | quant |
 
-In the clean-clone run of commit 307eddb the loop benches load the summer with the powered
+In the clean-clone run of commit 307eddb (ota1 and array1 extracted, the other blocks as
+schematics) the loop benches load the summer with the powered
 quantizer, LATCH low, in place of a fixed stand-in. Their figures moved by 0.2 degrees at most
 (first integrator, tt: 69.9 / 64.0 degrees, ff_hot: 63.4 / 54.7; second integrator, tt: 74.9 / 71.7,
 ff_hot: 70.0 / 64.2). ota1's gain at a differential output of +-250 mV, where the model's first
@@ -155,7 +156,7 @@ The command bench `model` simulates the blocks at the corner and takes every par
 | Slew rate | ota_slew | 20 to 80 % of a 0.5 V differential step, the slower direction |
 | Summer weights of I1 and I2 | summer_gain | gain to the sum at the comparators' decision, against the gain from X |
 | Thresholds | quant | each comparator's threshold at the summer's X input |
-| Comparator offset sigma | quant, 20 samples at ss_cold, outside CI | 2.0 % FS rms about the nominal run |
+| Comparator offset sigma | quant, 20 samples at ss_cold, schematic, outside CI | 2.0 % FS rms about the nominal run |
 | Input noise | noise | in-band input-referred noise from .noise at the corner's temperature |
 | Unit capacitor sigma | the kit's MIM mismatch and array1's unit | 1 % um / sqrt(area), 0.13 % |
 
@@ -188,7 +189,8 @@ clocks (0.29 % FS) of the transistors' at every corner. They take about an hour 
 `make agree` runs them outside CI, and the row stays open in `signoff/pending` until the
 whole-modulator runs are cheaper (Simulation time).
 
-`make sweep` runs the model against input level at every corner (one run of each, outside CI,
+`make sweep` runs the model against input level at every corner. Every figure below is the
+model's (one run of each, outside CI, on the working tree between commits 54d6386 and 307eddb,
 ota1 and array1 extracted, the model's parameters from the blocks at that corner):
 
 | Figure | tt | ss_cold | ff_hot |
