@@ -239,6 +239,40 @@ Simulation time
   going at 88 minutes with four mismatch runs and the fault to come, so it would have passed the
   120-minute limit. The model's decks now run one at a time, and the agreement runs and the fault
   were moved out of the normal run (`make agree`, `--release`), both listed in `signoff/pending`.
+- The clean-clone CI of commit 4edc41e, with the agreement runs and the fault out of the normal run,
+  did not finish within CI's 120 minutes. On a 36-clock copy of the dsm_tran runs (1 us in
+  power-down and 36 clocks, 10 us in all, seven runs at once on this 8-core machine, one thread
+  each, the netlists of commit 307eddb with ota1 and array1 extracted), the landed setting took
+  356 s at tt, level 0, about 9.9 s a clock: 49 CPU minutes for a whole run. ngspice's statistics of
+  a 4 us copy: 89 % of the time loads the devices, 3.8 Newton iterations a time point, 14 % of the
+  time points rejected. Settings tried on that copy:
+
+  ===============================  ==========  ==========================================
+  Setting                          CPU (s)     Result against the landed setting
+  ===============================  ==========  ==========================================
+  landed (trapezoidal, trtol 1)    356         -
+  KLU                              353         same time points
+  TMAX 4 ns                        319         all 35 codes the same
+  trtol 7 (xtrtol)                 280         11 of 35 codes differ
+  trtol 7, KLU                     -           stopped at 4.503 us, 3.4 ns after a CLK edge
+  trtol 7, TMAX 4 ns               -           stopped at 2.125 us, on a CLK edge
+  trtol 7, reltol 1e-2             -           stopped at 3.751 us, 0.6 ns after a CLK edge
+  trtol 7, TMAX 8 ns               184         14 of 35 codes differ
+  gear, trtol 7                    225         all 35 codes the same
+  gear, trtol 7, TMAX 4 ns         196         all 35 codes the same
+  gear, trtol 7, reltol 1e-2       192         7 of 35 codes differ
+  ===============================  ==========  ==========================================
+
+  At the other corners and levels, gear with trtol 7 and a 2 ns step cap reached 10 us in all six
+  copies (ss_cold, ff_hot and tt at levels -0.5 and 0.5), in 236 to 256 s, and gave the landed
+  setting's codes in the three that have a landed record to compare (ss_cold -0.5, tt -0.5 and
+  0.5). With trtol 7 and a larger step cap, runs stopped on a CLK edge: trapezoidal with 4 ns at
+  tt, level 0 (2.125 us); gear with 4 ns at ss_cold, level -0.5 (2.125 us) and tt, level 0.5
+  (8.375 us); gear with 8 ns at ss_cold, level -0.5 (2.125 us); and gear with 8 ns and
+  breakpoints 4 and 2 ns before every edge at ss_cold, level -0.5 (2.125 us) and ff_hot, level 0.5
+  (3.875 us). Without trtol 7 the same ss_cold copy reached 10 us with an 8 ns cap (286 s), and
+  with trtol 7, gear and a 3 ns cap once (224 s). Gear with trtol 7 and a 2 ns cap landed
+  (benches/dsm_tran.sp); larger caps are not used.
 
 Layout
 ------
@@ -303,3 +337,14 @@ Whole modulator
   in the README (Model). The cause of the difference is not found. Effects that the model leaves
   out are the suspects: the sampling switches' nonlinearity at 1.08 V, the DAC reference's
   settling under its load, and a late DAC drive at ss_cold, which would act as extra loop delay.
+  Bin by bin (Hann, power against the signal's lobe), the ss_cold transistor record stands 10 dB
+  above the model's at bins 11 to 13 (86 to 102 kHz, about -61 dB) and within 6 dB of it at bins 5
+  to 10 and 14 to 15. Model runs on the same 512-clock input at ss_cold, noiseless, outside CI
+  (a scratch copy of model/dsm_model.sv with the terms below added, not committed), moved the
+  figure but did not give that shape: the first or second integrator's bandwidth down to 2.5 MHz,
+  ota1's slew down to 3 V/us, the first integrator's gain 0.7 to 1.2 times, the second's 0.8 to
+  1.2 times and each summer weight 0.8 to 1.2 times gave 61.8 to 69.7 dB with the band edge
+  within 4 dB of the model's; a DAC unit that settles short by 0.2 to 1 % of its swing on rising
+  steps only (inter-symbol interference) gave 46.5 to 59.5 dB through a second harmonic (bin 6)
+  at -50 to -64 dB, which the transistor record lacks (-84 dB). So neither a loop coefficient nor a
+  DAC edge error of this kind explains the difference; what does is still not found.
