@@ -101,10 +101,10 @@ endef
 sweep: all
 	$(call model_corners,sweep,60,)
 
-# Compare the model with the transistors at level 0.5 at every corner, the agree bench of CI
-# alone (about 50 CPU minutes a corner)
+# Compare the model with the transistors at level 0.5 at every corner, outside CI (about an hour
+# a corner)
 agree: all
-	$(call every_corner,signoff/dsm.toml,agree,--at level=0.5 )
+	$(call model_corners,agree,150,--at level=0.5 )
 
 # Start the modulator from a 100 us supply ramp with PD low, outside CI (about 70 CPU minutes)
 ramp: all

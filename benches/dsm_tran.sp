@@ -41,18 +41,12 @@ xload1 out1 code1 vddb 0 sg13g2_buf_1
 xload2 out2 code2 vddb 0 sg13g2_buf_1
 xload3 out3 ready vddb 0 sg13g2_buf_1
 
-* Run at a relative tolerance of 5e-3: 20 clocks at tt took 168 s against 258 s at 1e-3.
-* Every event of the clock generator and the logic follows a CLK edge within a few ns, so the
-* step may grow to 2 ns in the quiet rest of each phase; steps of 3 to 8 ns with trtol 7 stopped
-* at a clock edge in 36-clock runs at ss_cold (design failures, Simulation time).
-* Gear integration damps the femtosecond nodes of the MIM capacitors' series resistors, which
-* trapezoidal integration lets ring step to step, and with it the truncation tolerance goes back
-* to ngspice's default of 7 (xtrtol; the d_cosim logic would otherwise set it to 1). On 36-clock
-* runs at every corner this cut the CPU time by about a third and kept every code.
-.option reltol=5e-3 method=gear
-.tran 1n 75.3u 0 2n
+* Relative tolerance 1e-2 and a step cap of 8 ns in the quiet rest of each phase. The d_cosim
+* logic sets trtol to 1, which keeps the steps of the bursts after each CLK edge short; trtol 7
+* stopped runs within 2 ns of an edge (design failures, Simulation time).
+.option reltol=1e-2
+.tran 1n 75.3u 0 8n
 .control
-set xtrtol=7
 save v(code0) v(code1) v(code2) v(ready) v(lev) v(vdd) i(vdd) v(refp0) i(vrefp0) v(refn0) i(vrefn0) v(cm0) i(vcm0)
 run
 wrdata dsm_tran.txt v(code0) v(code1) v(code2) v(ready) v(lev) v(vdd) i(vdd) v(refp0) i(vrefp0) v(refn0) i(vrefn0) v(cm0) i(vcm0)

@@ -205,11 +205,18 @@ ota1 and array1 extracted, the model's parameters from the blocks at that corner
 At 0 dBFS the SNDR falls to 49.2, 49.4 and 47.8 dB at tt, ss_cold and ff_hot, and the first
 integrator swings to 277, 226 and 388 mV, where the OTA's gain falls off. The dynamic range is the mean of SNDR
 less input level over the points from -60 to -20 dBFS. ff_hot has the lowest SNDR at -6 dBFS
-because its input noise is the largest (47.8 uV, against 41.7 uV at tt and 36.8 uV at ss_cold). The planted fault of
-`signoff/dsm.toml` (run with `--release` only, for CI's time), the second unit of I2's summer input
-tied to VCMI, halves the I2 weight
-(summer_gain reads 0.500) and takes the model to 58.47 dB at ss_cold (one `signoff sim` run of the
-model on a patched copy, with the offset sigma of an earlier setting, 1.0 % FS).
+because its input noise is the largest (47.8 uV, against 41.7 uV at tt and 36.8 uV at ss_cold).
+
+The summer's weights are own rows (summer_weight_i1 and summer_weight_i2, 0.8 to 1.2, bench
+summer_gain). With every other parameter of the ss_cold model of `make sweep` held, the model
+gives 62.1 dB at -6 dBFS with the I2 weight at 0.8 and 63.2 dB with the I1 weight at 0.8, against
+65.0 dB at the measured weights (model runs outside CI, one each), so the range keeps the 60 dB
+row. `summer_gain` reads 1.0004 and 1.0005 at tt (`signoff sim`, schematic). The planted fault of
+`signoff/dsm.toml`, the second unit of I2's summer input tied to VCMI, halves the I2 weight: the
+summer bench reads 0.500 to 0.501 at the three corners, and the faults check of `signoff run`
+catches it there, in about a minute. The same fault takes the model to 58.47 dB at ss_cold (one
+`signoff sim` run of the model on a patched copy, with the offset sigma of an earlier setting,
+1.0 % FS), and 57.8 dB with the I2 weight alone set to 0.5 in the model of `make sweep`.
 
 ## Layout
 
