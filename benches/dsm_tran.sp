@@ -41,11 +41,11 @@ xload1 out1 code1 vddb 0 sg13g2_buf_1
 xload2 out2 code2 vddb 0 sg13g2_buf_1
 xload3 out3 ready vddb 0 sg13g2_buf_1
 
-* Relative tolerance 1e-2 and a step cap of 8 ns in the quiet rest of each phase. The d_cosim
-* logic sets trtol to 1, which keeps the steps of the bursts after each CLK edge short; trtol 7
-* stopped runs within 2 ns of an edge (design failures, Simulation time).
+* Relative tolerance 1e-2. The d_cosim logic sets trtol to 1, which keeps the steps of the bursts
+* after each CLK edge short, and the step may grow to 2 ns in the quiet rest of each phase. trtol 7
+* stopped runs within 2 ns of an edge, and so did an 8 ns step cap (design failures, Simulation time).
 .option reltol=1e-2
-.tran 1n 75.3u 0 8n
+.tran 1n 75.3u 0 2n
 .control
 save v(code0) v(code1) v(code2) v(ready) v(lev) v(vdd) i(vdd) v(refp0) i(vrefp0) v(refn0) i(vrefn0) v(cm0) i(vcm0)
 run

@@ -245,14 +245,16 @@ Simulation time
   each, the netlists of commit 307eddb with ota1 and array1 extracted), the landed setting took
   356 s at tt, level 0, about 9.9 s a clock: 49 CPU minutes for a whole run. ngspice's statistics of
   a 4 us copy: 89 % of the time loads the devices, 3.8 Newton iterations a time point, 14 % of the
-  time points rejected. Settings tried on that copy:
+  time points rejected. Settings tried on that copy (trapezoidal integration unless gear is named):
 
   ===============================  ==========  ==========================================
   Setting                          CPU (s)     Result against the landed setting
   ===============================  ==========  ==========================================
-  landed (trapezoidal, trtol 1)    356         -
+  landed (reltol 5e-3, TMAX 2 ns)  356         -
   KLU                              353         same time points
   TMAX 4 ns                        319         all 35 codes the same
+  TMAX 8 ns                        305         all 35 codes the same
+  reltol 1e-2, TMAX 8 ns           229         all 35 codes the same
   trtol 7 (xtrtol)                 280         11 of 35 codes differ
   trtol 7, KLU                     -           stopped at 4.503 us, 3.4 ns after a CLK edge
   trtol 7, TMAX 4 ns               -           stopped at 2.125 us, on a CLK edge
@@ -263,16 +265,21 @@ Simulation time
   gear, trtol 7, reltol 1e-2       192         7 of 35 codes differ
   ===============================  ==========  ==========================================
 
-  At the other corners and levels, gear with trtol 7 and a 2 ns step cap reached 10 us in all six
-  copies (ss_cold, ff_hot and tt at levels -0.5 and 0.5), in 236 to 256 s, and gave the landed
-  setting's codes in the three that have a landed record to compare (ss_cold -0.5, tt -0.5 and
-  0.5). With trtol 7 and a larger step cap, runs stopped on a CLK edge: trapezoidal with 4 ns at
-  tt, level 0 (2.125 us); gear with 4 ns at ss_cold, level -0.5 (2.125 us) and tt, level 0.5
-  (8.375 us); gear with 8 ns at ss_cold, level -0.5 (2.125 us); and gear with 8 ns and
-  breakpoints 4 and 2 ns before every edge at ss_cold, level -0.5 (2.125 us) and ff_hot, level 0.5
-  (3.875 us). Without trtol 7 the same ss_cold copy reached 10 us with an 8 ns cap (286 s), and
-  with trtol 7, gear and a 3 ns cap once (224 s). Gear with trtol 7 and a 2 ns cap landed
-  (benches/dsm_tran.sp); larger caps are not used.
+  On the copy of the tt mismatch sample 2 at level -0.5 (landed: 382 s), TMAX 8 ns took 299 s,
+  reltol 1e-2 311 s and both 224 s, all with the landed codes; gear with trtol 1 or 2 was no
+  faster than the landed setting. Gear with trtol 7 and a 2 ns cap reached 10 us in six copies at
+  the three corners, 236 to 256 s, and went into a clean-clone CI run (commit 4089c4b and the next),
+  where two of the first eleven dsm_tran runs stopped 1.5 and 1.8 ns after a falling CLK edge
+  (ff_hot, level -0.5, at 30.0 us; tt mismatch sample 2, level -0.5, at 6.75 us, which the copy
+  repeats), so that run was stopped. With trtol 7 and a larger cap, copies also stopped on CLK
+  edges at ss_cold and tt, also with breakpoints 4 and 2 ns before every edge. trtol 7 saves its
+  time in the 5 ns after each edge, exactly where a step that holds a logic trip fails, so it is
+  not used. A relative tolerance of 1e-2 with an 8 ns cap, trtol 1, went into the next clean-clone
+  CI run (commit 5c6cbd6), where ss_cold, level -0.5 stopped on a CLK edge at 4.125 us, so that run
+  was stopped too. The landed setting keeps trtol 1 and the 2 ns cap and takes a relative tolerance
+  of 1e-2 (benches/dsm_tran.sp): on six copies at the three corners (the five runs that stopped
+  with the settings above among them) it reached 10 us in 291 to 314 s, about a fifth less than the
+  landed setting. Its runs of the whole set are in the README (Simulation time).
 
 Layout
 ------
