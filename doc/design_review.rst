@@ -196,12 +196,13 @@ a row, whether it is mended yet or not.
    * - C10
      - About 4.5 s of CPU a clock at tt.
      - costs the CI aim
-     - Not mended. The step may grow to 2 ns between bursts, but each clock still takes about 266
-       steps, 145 of them in the bursts after the two edges. On a 40-clock tt copy a 4 ns step cap
-       and a relative tolerance of 1e-2 each kept every code and saved 17 and 23 % of the CPU time,
-       but neither has run the whole set yet (design failures, Simulation time; pending ci_time). The clean-clone CI run of commit
-       03fd883, with the drawn core extracted and the third quantizer, took 69 minutes on 8 cores
-       against the 60-minute aim (6.5 to 7.0 s a clock with five to eight runs at once).
+     - Mended in part. The whole-modulator runs take a relative tolerance of 1e-2, about a fifth
+       less CPU time with the same codes on 36-clock copies, and keep trtol 1 and the 2 ns step
+       cap, because trtol 7 and caps of 4 and 8 ns stopped runs within 2 ns of a clock edge (design
+       failures, Simulation time). The clean-clone CI run of commit 539edd9 took 100 minutes on
+       8 cores against the 30-minute aim, with the agreement runs outside it (pending ci_time and
+       model_agree), and one of its 13 dsm_tran runs stopped at clock 251, so the setting does not
+       yet hold the whole set.
      - The README benchmark.
 
 Review of the second landing

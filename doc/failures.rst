@@ -276,10 +276,14 @@ Simulation time
   time in the 5 ns after each edge, exactly where a step that holds a logic trip fails, so it is
   not used. A relative tolerance of 1e-2 with an 8 ns cap, trtol 1, went into the next clean-clone
   CI run (commit 5c6cbd6), where ss_cold, level -0.5 stopped on a CLK edge at 4.125 us, so that run
-  was stopped too. The landed setting keeps trtol 1 and the 2 ns cap and takes a relative tolerance
-  of 1e-2 (benches/dsm_tran.sp): on six copies at the three corners (the five runs that stopped
-  with the settings above among them) it reached 10 us in 291 to 314 s, about a fifth less than the
-  landed setting. Its runs of the whole set are in the README (Simulation time).
+  was stopped too. The setting now in the bench keeps trtol 1 and the 2 ns cap and takes a relative tolerance
+  of 1e-2 (benches/dsm_tran.sp): on six copies at the three corners (among them the copies that stopped at 2.125, 3.875, 4.125 and 6.75 us with the settings above) it reached 10 us in 291 to 314 s, about a fifth less than the
+  earlier setting. In its clean-clone CI run (commit 539edd9, 100 minutes) 12 of the 13 dsm_tran
+  runs reached their last clock. The tt mismatch sample 2 at level 0.5 stopped at 63.877 us, 2.1 ns
+  after the CLK edge of clock 251, which the same run passed at 5e-3 in the run of commit 03fd883. So a relative tolerance of 1e-2 does not hold the whole set either, and the setting
+  at 5e-3 does not finish within CI's 120 minutes on this machine. Not mended: as with the earlier
+  stops above, the stop has to go from the circuit or the bench, by finding which event trips
+  inside a step 2 ns after that edge.
 
 Layout
 ------

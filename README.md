@@ -84,29 +84,34 @@ earlier run). In the clock bench the logic is its kit-cell netlist, so the DWA s
 arrives with its own delay, and the input steps between -1 and +1 of full scale every clock, so that
 every DWA bit moves with at least half a step of comparator overdrive.
 
-The whole modulator converts on transistors at every corner. Each of the 13 runs of dsm_tran
-that `signoff run` makes reached its last clock (296) in the clean-clone `.ci/run` of commit 03fd883
-(ota1 and array1 extracted, the other blocks as schematics, logic through d_cosim). Start-up error is the mean of clocks 64 to 95
+The whole modulator converts on transistors at every corner. The table comes from the
+clean-clone `.ci/run` of commit 539edd9 (ota1 and array1 extracted, the other blocks as schematics,
+logic through d_cosim, relative tolerance 1e-2). Twelve of the 13 runs of dsm_tran that `signoff
+run` makes reached their last clock (296). The tt mismatch sample 2 at level 0.5 stopped with
+"timestep too small" 2.1 ns after the CLK edge of clock 251, so the mismatch row has no figure
+from it in that run and the run failed. The same run reached its last clock at a relative
+tolerance of 5e-3 in the clean-clone run of commit 03fd883, with the figures 0.29, 0.29, 50 and
+143.5 uW. Start-up error is the mean of clocks 64 to 95
 against the mean of clocks 96 to 295, mean error that mean against the ideal level, and READY the
 first clock at which it is high.
 
 | Run | Start-up error (% FS) | Mean error (% FS) | READY (clock) | Power (uW) |
 |---|---|---|---|---|
-| tt, level -0.5 | 0.14 | 0.14 | 50 | 155.0 |
-| tt, level 0 | 0.75 | 0.14 | 50 | 155.9 |
-| tt, level 0.5 | 0.14 | 0.14 | 50 | 155.5 |
+| tt, level -0.5 | 0.14 | 0.14 | 50 | 155.1 |
+| tt, level 0 | 0.75 | 0.14 | 50 | 156.0 |
+| tt, level 0.5 | 0.14 | 0.14 | 50 | 155.6 |
 | ss_cold, level -0.5 | 0.14 | 0.14 | 57 | 83.2 |
-| ss_cold, level 0 | 0.29 | 0.29 | 57 | 84.3 |
-| ss_cold, level 0.5 | 1.18 | 0.29 | 57 | 83.8 |
-| ff_hot, level -0.5 | 0.29 | 0.29 | 45 | 330.3 |
-| ff_hot, level 0 | 0.61 | 0.29 | 45 | 330.9 |
-| ff_hot, level 0.5 | 0.61 | 0.29 | 45 | 330.6 |
-| tt mismatch sample 1, level -0.5 | 0.61 | 0.29 | 49 | 150.5 |
-| tt mismatch sample 2, level -0.5 | 0.14 | 0.14 | 50 | 143.0 |
-| tt mismatch sample 1, level 0.5 | 0.14 | 0.14 | 49 | 150.9 |
-| tt mismatch sample 2, level 0.5 | 0.29 | 0.29 | 50 | 143.5 |
+| ss_cold, level 0 | 1.18 | 0.29 | 57 | 84.2 |
+| ss_cold, level 0.5 | 1.18 | 0.29 | 57 | 83.7 |
+| ff_hot, level -0.5 | 0.75 | 0.14 | 45 | 331.2 |
+| ff_hot, level 0 | 0.14 | 0.14 | 45 | 331.9 |
+| ff_hot, level 0.5 | 0.61 | 0.29 | 45 | 331.5 |
+| tt mismatch sample 1, level -0.5 | 0.61 | 0.29 | 49 | 150.6 |
+| tt mismatch sample 2, level -0.5 | 0.14 | 0.14 | 50 | 143.1 |
+| tt mismatch sample 1, level 0.5 | 0.29 | 0.29 | 49 | 151.1 |
+| tt mismatch sample 2, level 0.5 | stopped at 63.9 us, clock 251 of 296 | | | |
 
-The power row of the specification is judged at tt and level 0 (155.9 uW against 400 uW). The
+The power row of the specification is judged at tt and level 0 (156.0 uW against 400 uW). The
 third quantizer, with its preamplifiers, raised it from 145.8 uW (clean-clone run of commit ddd4f6e). In the two tt mismatch samples of the
 quantizer bench (same run of commit 03fd883, schematic) the worst threshold error is 2.90 and
 6.47 % FS (row quant_threshold_mismatch).
@@ -214,7 +219,7 @@ gives 62.1 dB at -6 dBFS with the I2 weight at 0.8 and 63.2 dB with the I1 weigh
 row. `summer_gain` reads 1.0004 and 1.0005 at tt (`signoff sim`, schematic). The planted fault of
 `signoff/dsm.toml`, the second unit of I2's summer input tied to VCMI, halves the I2 weight: the
 summer bench reads 0.500 to 0.501 at the three corners, and the faults check of `signoff run`
-catches it there, in about a minute. The same fault takes the model to 58.47 dB at ss_cold (one
+catches it there (75 s in the clean-clone CI of commit 539edd9). The same fault takes the model to 58.47 dB at ss_cold (one
 `signoff sim` run of the model on a patched copy, with the offset sigma of an earlier setting,
 1.0 % FS), and 57.8 dB with the I2 weight alone set to 0.5 in the model of `make sweep`.
 
@@ -283,7 +288,8 @@ Verilog, Yosys and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of `SI
 
 Set up a fresh machine and run the whole modulator at the typical corner. `--samples 0` keeps it
 to the nominal run, because a sampled row names the bench and would add two mismatch runs. The run
-took 32 to 57 CPU minutes in the clean-clone runs named under Simulation time:
+took 40 to 44 minutes with eight simulations at once in the clean-clone run named under
+Simulation time:
 
     bash .ci/run --setup && signoff sim signoff/dsm.toml dsm_tran --corner tt --at level=0 --samples 0
 
@@ -309,31 +315,29 @@ These targets run longer records outside CI, at one corner each:
 
 ## Simulation time
 
-A whole-modulator run of 296 clocks (dsm_tran, one ngspice thread, relative tolerance 5e-3, steps
-of at most 2 ns) has about 80,000 time points. In the clean-clone run named below it took 6.5 to
-6.8 s a clock at tt and 6.8 to 6.9 s at ss_cold with five to eight runs at once on this 8-core
-machine. About 145 steps a clock fall in the bursts after the two clock edges and 120 in the quiet
-rest of the phases. The 13 runs of `signoff run` need about 7.2 CPU hours, so they alone hold 8
-cores for about an hour. The sine bench needs 576 clocks, about 70 CPU minutes a corner, so `make sine CORNER=tt`
-runs it outside CI, as `make ramp CORNER=tt` does with the start from a 100 us supply ramp.
+A whole-modulator run of 296 clocks (dsm_tran, one ngspice thread) takes trapezoidal integration
+with trtol 1, which the d_cosim logic sets, a relative tolerance of 1e-2 and steps of at most 2 ns.
+In the clean-clone `.ci/run` of commit 539edd9 the runs took 40 to 44 minutes with eight
+simulations at once on this 8-core machine, and 12 of the 13 reached their last clock (Results).
+The whole `.ci/run` took 100 minutes, against the specification's aim of 30 (`signoff/pending`,
+ci_time), and ended SIGNOFF FAIL for `signoff/dsm.toml` on that one stopped run and SIGNOFF PASS
+for `signoff/integ1.toml`.
+Most of a run's time goes to the devices' equations: in ngspice's statistics of a 4 us copy at the
+earlier tolerance of 5e-3, 89 %
+of the time loads the devices, at 3.8 Newton iterations a time point. Settings that save more, trtol 7
+or step caps of 4 and 8 ns, stopped runs within 2 ns of a clock edge (design failures, Simulation
+time).
 
-The clean-clone `.ci/run` of this design (commit 03fd883, with an empty HOME) took 69 minutes on
-this 8-core machine, against the 60-minute aim, and ended SIGNOFF OPEN for `signoff/dsm.toml` (only
-the rows in `signoff/pending` open) and SIGNOFF PASS for `signoff/integ1.toml`. Its 13 dsm_tran
-runs, with ota1 and array1 extracted, took 1,930 to 2,081 s each (6.5 to 7.0 s a clock) with five
-to eight at once, and every one reached its last clock with the figures of the table above. On a
-40-clock copy of the tt run, a 4 ns step cap and a relative tolerance of 1e-2 each kept every code
-and cut the CPU time by 17 and 23 %, but neither has yet run the whole set, so the aim stays open
-(`signoff/pending`, ci_time; design failures, Simulation time).
+The agreement runs, a transistor run and the model's block benches at each corner, about 50 CPU
+minutes a corner, would take CI past its 120 minutes on this machine, so `make agree` runs them outside
+CI and model_agree stays in `signoff/pending` with the figures of the clean-clone CI of commit
+307eddb. The sine bench needs 576 clocks, about 70 CPU minutes a corner at its relative tolerance
+of 5e-3, so `make sine CORNER=tt` runs it outside CI, as `make ramp CORNER=tt` does with the start
+from a 100 us supply ramp.
 
-The clean-clone `.ci/run` of commit 307eddb added the model at every corner, the three agreement
-runs and the planted summer fault. It ran the 13 dsm_tran runs and the three agreement runs to
-their last clock, with the figures of the tables above, but it was not run to its end in the
-session that made it: at 88 minutes four of the mismatch runs and the fault were still to come.
-Each dsm_tran run had the same 80,290 time points as before but took about 57 CPU minutes at tt
-and ss_cold, against 32 to 35 in the run of 03fd883. In its first half the model and agreement
-benches started a second and a third simulation beside their own, so up to 17 simulations shared
-the 8 cores. Runs that started later, with eight at once, still took more than 44 CPU minutes, so
-the machine itself was also slower than on the day of 03fd883. The model's block decks now run one
-at a time, the agreement runs are `make agree` and the summer fault runs with `--release`, until
-the whole-modulator runs are cheaper. The CI time of this configuration has not been measured yet.
+Earlier clean-clone runs, all on this machine: commit 03fd883 took 69 minutes at a relative tolerance
+of 5e-3 (6.5 to 7.0 s a clock with five to eight runs at once). Commit 307eddb, with the agreement
+runs and the summer fault in the normal run, ran every whole-modulator run to its last clock at
+about 57 CPU minutes a run, but was still going at 88 minutes. Commit 4edc41e, without them, did not
+finish within CI's 120 minutes; on 36-clock copies this machine then took about 49 CPU minutes a run
+with seven at once.
