@@ -83,18 +83,12 @@ define model_corners
 	@mkdir -p build/long
 	sed -e '/^# Own rows/,$$d' signoff/dsm.toml > build/long/dsm_$(1).toml
 	printf '[[bench]]\nname = "$(1)"\ncommand = "python3 scripts/model_bench.py $(1)"\ncell = %s\nminutes = $(2)\n' '$(MODEL_CELLS)' >> build/long/dsm_$(1).toml
-	$(call every_corner,build/long/dsm_$(1).toml,$(1),$(3))
-endef
-
-# run one bench of a configuration at every corner at once, one log a corner
-define every_corner
-	@mkdir -p build/long
 	for corner in tt ss_cold ff_hot; do \
-	    signoff sim $(1) $(2) --corner $$corner $(3)--out build/long/$(2)_$$corner \
-	        > build/long/$(2)_$$corner.log 2>&1 & \
+	    signoff sim build/long/dsm_$(1).toml $(1) --corner $$corner $(3)--out build/long/$(1)_$$corner \
+	        > build/long/$(1)_$$corner.log 2>&1 & \
 	done; \
 	status=0; for job in $$(jobs -p); do wait $$job || status=1; done; \
-	for corner in tt ss_cold ff_hot; do cat build/long/$(2)_$$corner.log; done; exit $$status
+	for corner in tt ss_cold ff_hot; do cat build/long/$(1)_$$corner.log; done; exit $$status
 endef
 
 # Sweep the model's SNDR against input level at every corner, outside CI
