@@ -354,8 +354,8 @@ Whole modulator
   (a scratch copy of model/dsm_model.sv with the terms below added, not committed), moved the
   figure but did not give that shape: the first or second integrator's bandwidth down to 2.5 MHz,
   ota1's slew down to 3 V/us, the first integrator's gain 0.7 to 1.2 times, the second's 0.8 to
-  1.2 times and each summer weight 0.8 to 1.2 times gave 61.8 to 69.7 dB with the band edge
-  within 4 dB of the model's; a DAC unit that settles short by 0.2 to 1 % of its swing on rising
+  1.2 times and each summer weight 0.8 to 1.2 times gave 61.8 to 69.7 dB, and none put all of
+  bins 11 to 13 within 5 dB of the transistor record's; a DAC unit that settles short by 0.2 to 1 % of its swing on rising
   steps only (inter-symbol interference) gave 46.5 to 59.5 dB through a second harmonic (bin 6)
   at -50 to -64 dB, which the transistor record lacks (-84 dB). So neither a loop coefficient nor a
   DAC edge error of this kind explains the difference; what does is still not found.

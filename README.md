@@ -216,10 +216,11 @@ The summer's weights are own rows (summer_weight_i1 and summer_weight_i2, 0.8 to
 summer_gain). With every other parameter of the ss_cold model of `make sweep` held, the model
 gives 62.1 dB at -6 dBFS with the I2 weight at 0.8 and 63.2 dB with the I1 weight at 0.8, against
 65.0 dB at the measured weights (model runs outside CI, one each), so the range keeps the 60 dB
-row. `summer_gain` reads 1.0004 and 1.0005 at tt (`signoff sim`, schematic). The planted fault of
-`signoff/dsm.toml`, the second unit of I2's summer input tied to VCMI, halves the I2 weight: the
-summer bench reads 0.500 to 0.501 at the three corners, and the faults check of `signoff run`
-catches it there (75 s in the clean-clone CI of commit 539edd9). The same fault takes the model to 58.47 dB at ss_cold (one
+row. `summer_gain` reads 1.0004 and 1.0005 at tt (one `signoff sim` run on the working tree of
+commit a4c173b, schematic). The planted fault of `signoff/dsm.toml`, the second unit of I2's summer
+input tied to VCMI, halves the I2 weight: the summer bench read 0.500 to 0.501 at the three corners
+in a faults run on that working tree (schematic), and the faults check of `signoff run` catches it
+there (75 s in the clean-clone CI of commit 539edd9). The same fault takes the model to 58.47 dB at ss_cold (one
 `signoff sim` run of the model on a patched copy, with the offset sigma of an earlier setting,
 1.0 % FS), and 57.8 dB with the I2 weight alone set to 0.5 in the model of `make sweep`.
 
@@ -323,8 +324,8 @@ The whole `.ci/run` took 100 minutes, against the specification's aim of 30 (`si
 ci_time), and ended SIGNOFF FAIL for `signoff/dsm.toml` on that one stopped run and SIGNOFF PASS
 for `signoff/integ1.toml`.
 Most of a run's time goes to the devices' equations: in ngspice's statistics of a 4 us copy at the
-earlier tolerance of 5e-3, 89 %
-of the time loads the devices, at 3.8 Newton iterations a time point. Settings that save more, trtol 7
+earlier tolerance of 5e-3 (netlists of commit 307eddb, ota1 and array1 extracted), 89 % of the time
+loads the devices, at 3.8 Newton iterations a time point. Settings that save more, trtol 7
 or step caps of 4 and 8 ns, stopped runs within 2 ns of a clock edge (design failures, Simulation
 time).
 
