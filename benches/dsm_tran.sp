@@ -41,11 +41,15 @@ xload1 out1 code1 vddb 0 sg13g2_buf_1
 xload2 out2 code2 vddb 0 sg13g2_buf_1
 xload3 out3 ready vddb 0 sg13g2_buf_1
 
-* Relative tolerance 1e-2. The d_cosim logic sets trtol to 1, which keeps the steps of the bursts
-* after each CLK edge short, and the step may grow to 2 ns in the quiet rest of each phase. trtol 7
-* stopped runs within 2 ns of an edge, and so did an 8 ns step cap (design failures, Simulation time).
-.option reltol=1e-2
-.tran 1n 75.3u 0 2n
+* Relative tolerance 1e-2 and trtol 1, which the d_cosim logic sets. The charge tolerance of the
+* step control, 1e-14 C by default, is above the charge of a kit gate's small devices (fF at 1.2 V),
+* so the control hardly saw them: the step grew to 150 ps and more along a delay cell's ramp, the
+* gates behind it tripped inside one step, and the next solve failed (design failures, Simulation
+* time). At 3e-15 C the largest step from 1 to 3 ns after a CLK edge fell from 216 to 109 ps at tt
+* and from 344 to 178 ps at ss_cold on 36-clock copies, and the quiet rest of each phase takes
+* steps of up to 4 ns. trtol 7, and an 8 ns cap, stopped runs at clock edges.
+.option reltol=1e-2 chgtol=3e-15
+.tran 1n 75.3u 0 4n
 .control
 save v(code0) v(code1) v(code2) v(ready) v(lev) v(vdd) i(vdd) v(refp0) i(vrefp0) v(refn0) i(vrefn0) v(cm0) i(vcm0)
 run
