@@ -284,6 +284,48 @@ Simulation time
   at 5e-3 does not finish within CI's 120 minutes on this machine. Not mended: as with the earlier
   stops above, the stop has to go from the circuit or the bench, by finding which event trips
   inside a step 2 ns after that edge.
+- That stop was found by rerunning the tt mismatch sample 2 at level 0.5 unchanged with every
+  node saved (`signoff sim` netlist of commit 5404cb0, one run alone, 24 minutes to the stop, which
+  came at the same 63.8771 us). From 1.4 ns after the CLK edge the accepted steps grew from 66 to
+  148 ps while the clock generator's delay cells switched, their internal nodes moving by up to
+  0.8 V in one step. In the last two accepted steps (147 and 148 ps) back2, the output of the second
+  delay cell of the phase-2 feedback, fell by 1.1 V, early1 rose from 0 to 0.97 V and latch_b fell
+  by 1 V; the next solve, which held P1, P1E and LATCH with the comparators and switches behind
+  them, failed and every retry with it. The
+  36-clock copies that stopped with trtol 7 show the same thing (3.751 us: LATCH and all seven
+  comparator tails switched in one 174 ps step). The copy that stopped with trtol 7 and a 4 ns
+  cap (2.125 us) took 4 ns steps through the quiet part of the phase while nodes of the logic's
+  kit gates and the DAC drive swung by up to 120 mV from step to step, and failed in the first
+  solve on the next edge (not traced for the 8 ns cap). Cause: the step control accepts a device charge's truncation
+  error up to the relative tolerance times the larger of that charge and the charge tolerance, or
+  times the charge's current (cktterr.c in ngspice's public source). The charge tolerance, 1e-14 C
+  by default, is larger than the charge of a kit gate's small devices, so gate transitions and that
+  swing hardly limited the step.
+  A larger iteration limit (itl4 40) gave the same stop times on three copies.
+  Fix: a charge tolerance of 3e-15 C, with the step cap at 4 ns (benches/dsm_tran.sp). On 36-clock
+  copies (tt, level 0, eight runs at once, one thread each) the largest step from 1 to 3 ns after an
+  edge fell from 216 to 109 ps (ss_cold, level -0.5: 344 to 178 ps), against 127 ps at the relative
+  tolerance of 5e-3, with the same 34 codes:
+
+  ==========================================  ========  ========  ===================================
+  Setting (relative tolerance 1e-2, trtol 1)  CPU (s)   Steps     Result on 36-clock copies
+  ==========================================  ========  ========  ===================================
+  2 ns cap (the setting before)               227       8,385     -
+  chgtol 3e-15, 4 ns cap (now)                246       8,183     reached 10 us at tt level 0,
+                                                                  ss_cold and ff_hot at +-0.5,
+                                                                  tt sample 2 at -0.5
+  chgtol 3e-15, 8 ns cap                      226       7,086     ss_cold -0.5 stopped at 4.125 us
+  chgtol 1e-15, 8 ns cap                      290       9,783     ss_cold -0.5 reached 10 us
+  8 ns cap                                    -         -         ss_cold -0.5 stopped at 4.125 us
+  chgtol 3e-15, 2 ns cap                      292 (a)   10,519    -
+  relative tolerance 5e-3, 2 ns cap           292 (a)   10,263    -
+  ==========================================  ========  ========  ===================================
+
+  (a) in a later batch with up to 13 runs at once. With trtol 7 (xtrtol) the charge tolerance did
+  not hold: at 1e-15 the copies that had stopped at 3.751 and 6.752 us reached 10 us, but ss_cold at
+  level 0.5 stopped at 2.253 us and ff_hot at -0.5 at 3.751 us, and at 3e-15 with a 4 ns cap tt
+  stopped on the edge at 3.875 us. The setting holds only when every run of the whole set reaches
+  its last clock in one clean-clone run (README, Results).
 
 Layout
 ------
