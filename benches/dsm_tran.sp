@@ -47,10 +47,10 @@ xload3 out3 ready vddb 0 sg13g2_buf_1
 * gates behind it tripped inside one step, and the next solve failed (design failures, Simulation
 * time). At 3e-15 C the largest step from 1 to 3 ns after a CLK edge fell from 216 to 109 ps at tt
 * and from 344 to 178 ps at ss_cold on 36-clock copies. With steps of up to 4 ns in the quiet rest
-* of each phase, plain trapezoidal integration stopped two runs on a CLK edge; xmu 0.45 damps the
-* step-to-step swing of stiff nodes (trapezoidal rule with a little backward Euler). trtol 7
-* stopped runs at clock edges.
-.option reltol=1e-2 chgtol=3e-15 xmu=0.45
+* of each phase, nodes of the kit gates swung from step to step under the trapezoidal rule, and
+* runs stopped on a CLK edge, two with xmu 0.45 too. xmu 0.3 mixes enough backward Euler into the
+* rule to damp that swing to 0.43 of itself a step. trtol 7 stopped runs at clock edges.
+.option reltol=1e-2 chgtol=3e-15 xmu=0.3
 .tran 1n 75.3u 0 4n
 .control
 save v(code0) v(code1) v(code2) v(ready) v(lev) v(vdd) i(vdd) v(refp0) i(vrefp0) v(refn0) i(vrefn0) v(cm0) i(vcm0)
