@@ -51,8 +51,8 @@ xload3 out3 ready vddb 0 sg13g2_buf_1
 * runs stopped on a CLK edge, two with xmu 0.45 and one with 0.3, each on the first step after a
 * long quiet step. xmu 0.3 mixes backward Euler into the rule and damps that swing to 0.43 of
 * itself a step. Source vbrk drives nothing of the modulator: its corners are breakpoints 1 and
-* 0.5 ns before every CLK edge, so the steps into an edge are at most 0.5 ns, as with the 2 ns cap,
-* where no run stopped on an edge. trtol 7 stopped runs at clock edges.
+* 0.5 ns before every CLK edge, so the steps into an edge are at most 0.5 ns, shorter than under the
+* earlier 2 ns cap, with which no run stopped on an edge. trtol 7 stopped runs at clock edges.
 vbrk nbrk 0 pulse(0 1 1.124u 0.5n 0.5n 124.5n 250n)
 rbrk nbrk 0 1k
 .option reltol=1e-2 chgtol=3e-15 xmu=0.3

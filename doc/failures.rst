@@ -311,7 +311,7 @@ Simulation time
   Setting (relative tolerance 1e-2, trtol 1)  CPU (s)   Steps     Result on 36-clock copies
   ==========================================  ========  ========  ===================================
   2 ns cap (the setting before)               227       8,385     -
-  chgtol 3e-15, 4 ns cap (now)                246       8,183     reached 10 us at tt level 0,
+  chgtol 3e-15, 4 ns cap (b)                  246       8,183     reached 10 us at tt level 0,
                                                                   ss_cold and ff_hot at +-0.5,
                                                                   tt sample 2 at -0.5
   chgtol 3e-15, 8 ns cap                      226       7,086     ss_cold -0.5 stopped at 4.125 us
@@ -324,8 +324,32 @@ Simulation time
   (a) in a later batch with up to 13 runs at once. With trtol 7 (xtrtol) the charge tolerance did
   not hold: at 1e-15 the copies that had stopped at 3.751 and 6.752 us reached 10 us, but ss_cold at
   level 0.5 stopped at 2.253 us and ff_hot at -0.5 at 3.751 us, and at 3e-15 with a 4 ns cap tt
-  stopped on the edge at 3.875 us. The setting holds only when every run of the whole set reaches
-  its last clock in one clean-clone run (README, Results).
+  stopped on the edge at 3.875 us.
+
+  (b) The clean-clone CI run of commit 34af3b6 took this setting, and was stopped after 22 minutes:
+  tt at level 0.5 had stopped at 12.875 us and ss_cold at level -0.5 at 25.875 us, each exactly on
+  a CLK edge. In a rerun of the first with every node saved, the last accepted point lay on the edge
+  after a 2.4 ns step, and the node voltages there differed from those at the clock before only by
+  the data; every step after it failed. Copies of both runs to 27 us repeat the stops. With xmu
+  0.45, which mixes a little backward Euler into the trapezoidal rule and so damps the step-to-step
+  swing of stiff nodes, both copies reached 27 us, and so did the ss_cold copy that had stopped at
+  4.125 us with an 8 ns cap; a 36-clock tt copy at level 0.5 gave the same codes as without it
+  (230 s against 238 s, 7,801 against 7,943 steps). The clean-clone CI run of commit 7ac297c took
+  xmu 0.45 and was stopped after 26 minutes: tt at level -0.5 had stopped at 34.375 us ("trouble
+  with node vrefp") and ss_cold at level 0 at 31.625 us, again exactly on CLK edges, and copies of
+  both repeat the stops. In the rerun above, nodes of the clock generator's gates, the DAC drive
+  and the bootstraps swung by about 1 mV with alternating sign at each 4 ns step before the edge:
+  the trapezoidal rule leaves such stiff nodes undamped, and xmu 0.45 damps them only to 0.82 of
+  themselves a step. With xmu 0.3 (0.43 a step) all four copies that had stopped on an edge
+  (12.875 and 25.875 us at xmu 0.5, 31.625 and 34.375 us at 0.45) reached 27, 33 or 36 us, with 1 to
+  4 % fewer steps than at 0.45 on the two copies that ran both. Breakpoints 1 and 0.5 ns before
+  every edge, with xmu 0.45, also brought all four through, at 7 % more steps. The clean-clone CI
+  run of commit c4fe4fd took xmu 0.3 alone and was stopped after 9 minutes, when tt at level 0 had
+  stopped on the edge at 8.375 us. The bench now takes both: xmu 0.3, and breakpoints 1 and 0.5 ns
+  before every edge from a source that drives nothing of the modulator, so that the steps into an
+  edge are at most 0.5 ns, shorter than under the earlier 2 ns cap, with which no run stopped on
+  an edge; with the charge tolerance of 3e-15 C and the 4 ns cap. A setting holds only when every run of
+  the whole set reaches its last clock in one clean-clone run (README, Results).
 
 Layout
 ------
