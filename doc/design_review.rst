@@ -196,13 +196,12 @@ a row, whether it is mended yet or not.
    * - C10
      - About 4.5 s of CPU a clock at tt.
      - costs the CI aim
-     - Mended in part. The whole-modulator runs take a relative tolerance of 1e-2, about a fifth
-       less CPU time with the same codes on 36-clock copies, and keep trtol 1 and the 2 ns step
-       cap, because trtol 7 and caps of 4 and 8 ns stopped runs within 2 ns of a clock edge (design
-       failures, Simulation time). The clean-clone CI run of commit 539edd9 took 100 minutes on
-       8 cores against the 30-minute aim, with the agreement runs outside it (pending ci_time and
-       model_agree), and one of its 13 dsm_tran runs stopped at clock 251, so the setting does not
-       yet hold the whole set.
+     - Mended in part. The whole-modulator runs take a relative tolerance of 1e-2 with a charge
+       tolerance of 3e-15 C, xmu 0.3, a 4 ns step cap and breakpoints before each clock edge,
+       about the CPU time of the earlier 1e-2 setting (design failures, Simulation time). The
+       clean-clone CI run of commit 039ccc8 took 84 minutes on 8 cores against the 30-minute
+       aim, with the agreement runs outside it (pending ci_time and model_agree), and all 13
+       dsm_tran runs reached their last clock.
      - The README benchmark.
 
 Review of the second landing

@@ -85,33 +85,32 @@ arrives with its own delay, and the input steps between -1 and +1 of full scale 
 every DWA bit moves with at least half a step of comparator overdrive.
 
 The whole modulator converts on transistors at every corner. The table comes from the
-clean-clone `.ci/run` of commit 539edd9 (ota1 and array1 extracted, the other blocks as schematics,
-logic through d_cosim, relative tolerance 1e-2). Twelve of the 13 runs of dsm_tran that `signoff
-run` makes reached their last clock (296). The tt mismatch sample 2 at level 0.5 stopped with
-"timestep too small" 2.1 ns after the CLK edge of clock 251, so the mismatch row has no figure
-from it in that run and the run failed. The same run reached its last clock at a relative
-tolerance of 5e-3 in the clean-clone run of commit 03fd883, with the figures 0.29, 0.29, 50 and
-143.5 uW. Start-up error is the mean of clocks 64 to 95
-against the mean of clocks 96 to 295, mean error that mean against the ideal level, and READY the
-first clock at which it is high.
+clean-clone `.ci/run` of commit 039ccc8 (ota1 and array1 extracted, the other blocks as schematics,
+logic through d_cosim; relative tolerance 1e-2, charge tolerance 3e-15 C, xmu 0.3, steps of at
+most 4 ns, breakpoints before each clock edge: Simulation time). All 13 runs of dsm_tran that
+`signoff run` makes reached their last clock (296), among them the tt mismatch sample 2 at level
+0.5, which had stopped at clock 251 in the run of commit 539edd9. Start-up error is the mean of
+clocks 64 to 95 against the mean of clocks 96 to 295, mean error that mean against the ideal level,
+and READY the first clock at which it is high. ff_hot at level 0 has the largest start-up error,
+1.79 % FS against the row's 2 % FS (0.14 % FS in the run of commit 539edd9).
 
 | Run | Start-up error (% FS) | Mean error (% FS) | READY (clock) | Power (uW) |
 |---|---|---|---|---|
-| tt, level -0.5 | 0.14 | 0.14 | 50 | 155.1 |
-| tt, level 0 | 0.75 | 0.14 | 50 | 156.0 |
-| tt, level 0.5 | 0.14 | 0.14 | 50 | 155.6 |
+| tt, level -0.5 | 0.14 | 0.14 | 50 | 155.0 |
+| tt, level 0 | 0.75 | 0.14 | 50 | 155.9 |
+| tt, level 0.5 | 0.29 | 0.29 | 50 | 155.4 |
 | ss_cold, level -0.5 | 0.14 | 0.14 | 57 | 83.2 |
-| ss_cold, level 0 | 1.18 | 0.29 | 57 | 84.2 |
-| ss_cold, level 0.5 | 1.18 | 0.29 | 57 | 83.7 |
-| ff_hot, level -0.5 | 0.75 | 0.14 | 45 | 331.2 |
-| ff_hot, level 0 | 0.14 | 0.14 | 45 | 331.9 |
-| ff_hot, level 0.5 | 0.61 | 0.29 | 45 | 331.5 |
-| tt mismatch sample 1, level -0.5 | 0.61 | 0.29 | 49 | 150.6 |
-| tt mismatch sample 2, level -0.5 | 0.14 | 0.14 | 50 | 143.1 |
-| tt mismatch sample 1, level 0.5 | 0.29 | 0.29 | 49 | 151.1 |
-| tt mismatch sample 2, level 0.5 | stopped at 63.9 us, clock 251 of 296 | | | |
+| ss_cold, level 0 | 0.14 | 0.14 | 57 | 84.3 |
+| ss_cold, level 0.5 | 0.14 | 0.14 | 57 | 83.8 |
+| ff_hot, level -0.5 | 0.89 | 0.00 | 45 | 330.5 |
+| ff_hot, level 0 | 1.79 | 0.00 | 45 | 331.2 |
+| ff_hot, level 0.5 | 0.61 | 0.29 | 45 | 330.8 |
+| tt mismatch sample 1, level -0.5 | 0.61 | 0.29 | 49 | 150.5 |
+| tt mismatch sample 2, level -0.5 | 0.14 | 0.14 | 50 | 143.0 |
+| tt mismatch sample 1, level 0.5 | 0.14 | 0.14 | 49 | 150.9 |
+| tt mismatch sample 2, level 0.5 | 0.29 | 0.29 | 50 | 143.4 |
 
-The power row of the specification is judged at tt and level 0 (156.0 uW against 400 uW). The
+The power row of the specification is judged at tt and level 0 (155.9 uW against 400 uW in that run). The
 third quantizer, with its preamplifiers, raised it from 145.8 uW (clean-clone run of commit ddd4f6e). In the two tt mismatch samples of the
 quantizer bench (same run of commit 03fd883, schematic) the worst threshold error is 2.90 and
 6.47 % FS (row quant_threshold_mismatch).
@@ -289,8 +288,8 @@ Verilog, Yosys and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of `SI
 
 Set up a fresh machine and run the whole modulator at the typical corner. `--samples 0` keeps it
 to the nominal run, because a sampled row names the bench and would add two mismatch runs. The run
-took 40 to 44 minutes with eight simulations at once in the clean-clone run named under
-Simulation time:
+took 32 to 43 minutes with up to eight simulations at once in the clean-clone run named
+under Simulation time:
 
     bash .ci/run --setup && signoff sim signoff/dsm.toml dsm_tran --corner tt --at level=0 --samples 0
 
@@ -317,26 +316,31 @@ These targets run longer records outside CI, at one corner each:
 ## Simulation time
 
 A whole-modulator run of 296 clocks (dsm_tran, one ngspice thread) takes trapezoidal integration
-with trtol 1, which the d_cosim logic sets, a relative tolerance of 1e-2 and steps of at most 2 ns.
-In the clean-clone `.ci/run` of commit 539edd9 the runs took 40 to 44 minutes with eight
-simulations at once on this 8-core machine, and 12 of the 13 reached their last clock (Results).
-The whole `.ci/run` took 100 minutes, against the specification's aim of 30 (`signoff/pending`,
-ci_time), and ended SIGNOFF FAIL for `signoff/dsm.toml` on that one stopped run and SIGNOFF PASS
-for `signoff/integ1.toml`.
+with xmu 0.3, trtol 1, which the d_cosim logic sets, a relative tolerance of 1e-2, a charge
+tolerance of 3e-15 C, steps of at most 4 ns, and breakpoints 1 and 0.5 ns before every clock edge
+from a source that drives nothing of the modulator. At the default charge tolerance the step control
+hardly saw the kit gates' small charges, so the step grew to 150 ps and more just as a cascade of
+gates tripped, and the next solve failed; with longer quiet steps, the stiff nodes of the gates
+swung from step to step and runs stopped on clock edges (design failures, Simulation time). In the
+clean-clone `.ci/run` of commit 039ccc8 the runs took 32 to 43 minutes with up to eight
+simulations at once on this 8-core machine, and all 13 reached their last clock (Results). The whole
+`.ci/run` took 84 minutes, against the specification's aim of 30 (`signoff/pending`, ci_time).
 Most of a run's time goes to the devices' equations: in ngspice's statistics of a 4 us copy at the
 earlier tolerance of 5e-3 (netlists of commit 307eddb, ota1 and array1 extracted), 89 % of the time
-loads the devices, at 3.8 Newton iterations a time point. Settings that save more, trtol 7
-or step caps of 4 and 8 ns, stopped runs within 2 ns of a clock edge (design failures, Simulation
-time).
+loads the devices, at 3.8 Newton iterations a time point.
 
 The agreement runs, a transistor run and the model's block benches at each corner, about 50 CPU
-minutes a corner, would take CI past its 120 minutes on this machine, so `make agree` runs them outside
-CI and model_agree stays in `signoff/pending` with the figures of the clean-clone CI of commit
-307eddb. The sine bench needs 576 clocks, about 70 CPU minutes a corner at its relative tolerance
+minutes a corner at the settings of the clean-clone CI of commit 307eddb, would add a third round of
+whole-modulator runs to CI, which would likely pass 100 minutes, so `make agree` runs them outside CI
+and model_agree stays in `signoff/pending` with the figures of that run. They have not been run with
+the present transient setting. The sine bench needs 576 clocks, about 70 CPU minutes a corner at its relative tolerance
 of 5e-3, so `make sine CORNER=tt` runs it outside CI, as `make ramp CORNER=tt` does with the start
 from a 100 us supply ramp.
 
-Earlier clean-clone runs, all on this machine: commit 03fd883 took 69 minutes at a relative tolerance
+Earlier clean-clone runs, all on this machine: commit 539edd9, at a relative tolerance of 1e-2 with
+a 2 ns cap and no charge tolerance of its own, took 100 minutes, and one of its 13 runs stopped at
+clock 251. Commits 34af3b6, c4fe4fd and 7ac297c, on the way to the present setting, were stopped
+after 9 to 26 minutes when runs had stopped on clock edges. Commit 03fd883 took 69 minutes at a relative tolerance
 of 5e-3 (6.5 to 7.0 s a clock with five to eight runs at once). Commit 307eddb, with the agreement
 runs and the summer fault in the normal run, ran every whole-modulator run to its last clock at
 about 57 CPU minutes a run, but was still going at 88 minutes. Commit 4edc41e, without them, did not
