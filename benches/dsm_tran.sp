@@ -41,18 +41,15 @@ xload1 out1 code1 vddb 0 sg13g2_buf_1
 xload2 out2 code2 vddb 0 sg13g2_buf_1
 xload3 out3 ready vddb 0 sg13g2_buf_1
 
-* Relative tolerance 1e-2 and trtol 1, which the d_cosim logic sets. The charge tolerance of the
-* step control, 1e-14 C by default, is above the charge of a kit gate's small devices (fF at 1.2 V),
-* so the control hardly saw them: the step grew to 150 ps and more along a delay cell's ramp, the
-* gates behind it tripped inside one step, and the next solve failed (design failures, Simulation
-* time). At 3e-15 C the largest step from 1 to 3 ns after a CLK edge fell from 216 to 109 ps at tt
-* and from 344 to 178 ps at ss_cold on 36-clock copies. With steps of up to 4 ns in the quiet rest
-* of each phase, nodes of the kit gates swung from step to step under the trapezoidal rule, and
-* runs stopped exactly on a CLK edge: two in a CI run at the plain rule, two at xmu 0.45 and one at
-* 0.3. xmu 0.3 mixes backward Euler into the rule and damps that swing to 0.43 of itself a step. Source vbrk drives nothing of the modulator: its corners are breakpoints 1 and
-* 0.5 ns before every CLK edge, so the steps into an edge are at most 0.5 ns, shorter than under the
-* earlier 2 ns cap, with which no run of the clean-clone runs of commits 03fd883 and 539edd9
-* stopped on an edge. trtol 7 stopped runs at clock edges.
+* Relative tolerance 1e-2 and trtol 1, which the d_cosim logic sets (design failures, Simulation
+* time, for every figure here). The default charge tolerance, 1e-14 C, is above a kit gate's device
+* charges, so the step grew to 150 ps and more while gates tripped in cascade, and the next solve
+* failed; at 3e-15 C the largest step 1 to 3 ns after a CLK edge fell from 216 to 109 ps at tt on
+* 36-clock copies. The quiet rest of each phase takes steps of up to 4 ns. There, stiff gate nodes
+* swung from step to step under the trapezoidal rule, and runs stopped exactly on CLK edges; xmu 0.3
+* mixes in backward Euler and damps that swing to 0.43 of itself a step. Source vbrk drives nothing
+* of the modulator: its corners are breakpoints 1 and 0.5 ns before every CLK edge, so the steps
+* into an edge are at most 0.5 ns. trtol 7 stopped runs at clock edges.
 vbrk nbrk 0 pulse(0 1 1.124u 0.5n 0.5n 124.5n 250n)
 rbrk nbrk 0 1k
 .option reltol=1e-2 chgtol=3e-15 xmu=0.3

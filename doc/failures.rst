@@ -303,7 +303,9 @@ Simulation time
   swing hardly limited the step.
   A larger iteration limit (itl4 40) gave the same stop times on three copies.
   Fix: a charge tolerance of 3e-15 C, with the step cap at 4 ns (benches/dsm_tran.sp). On 36-clock
-  copies (tt, level 0, eight runs at once, one thread each) the largest step from 1 to 3 ns after an
+  copies (tt, level 0, eight runs at once, one thread each; every copy and rerun here is a
+  `signoff sim` netlist of commit 5404cb0 or a clean-clone CI netlist of the commit named, ota1 and
+  array1 extracted, the other blocks as schematics) the largest step from 1 to 3 ns after an
   edge fell from 216 to 109 ps (ss_cold, level -0.5: 344 to 178 ps), against 127 ps at the relative
   tolerance of 5e-3, with the same 34 codes:
 
@@ -347,9 +349,12 @@ Simulation time
   run of commit c4fe4fd took xmu 0.3 alone and was stopped after 9 minutes, when tt at level 0 had
   stopped on the edge at 8.375 us. The bench now takes both: xmu 0.3, and breakpoints 1 and 0.5 ns
   before every edge from a source that drives nothing of the modulator, so that the steps into an
-  edge are at most 0.5 ns, shorter than under the earlier 2 ns cap, with which no run stopped on
-  an edge; with the charge tolerance of 3e-15 C and the 4 ns cap. A setting holds only when every run of
-  the whole set reaches its last clock in one clean-clone run (README, Results).
+  edge are at most 0.5 ns, shorter than under the earlier 2 ns cap, with which no run of the
+  clean-clone runs of commits 03fd883 and 539edd9 stopped on an edge; with the charge tolerance of
+  3e-15 C and the 4 ns cap. With that setting the five copies that had stopped on an edge reached
+  their end (10, 27, 27, 33 and 36 us), and in the clean-clone CI run of commit 039ccc8 all 13
+  dsm_tran runs reached their last clock, the whole run taking 84 minutes (README, Results). One
+  such run of 13 is all that shows the setting holds.
 
 Layout
 ------
