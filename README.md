@@ -39,7 +39,7 @@ for `(2k - 7) / 7` of full scale, and full scale is 0.6 V differential peak.
 | CLK | input | 4 MHz, 50 % duty |
 | PD | input | power-down, high active, asynchronous |
 | CODE[2:0] | output | code k, updated on the rising edge of CLK |
-| READY | output | high from the 64th clock after start-up |
+| READY | output | high 38 clocks after BIAS_OK, which is within 64 clocks of PD falling with the supply in range (clock 45 to 57 in Results). READY does not watch VDD. With a slow supply ramp it can rise before VDD reaches 1.08 V, so hold PD high until the supply is in range. |
 
 ## Results
 
